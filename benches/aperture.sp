@@ -6,6 +6,8 @@ aperture: stage-1 sub-ADC against MDAC sampling instant, input ramped through th
 .param per   = 100n
 .param t0    = 25n
 .param ibias = 10u
+.param ramp  = 100n
+.param powerup = 0
 
 * ramp: 25 mV/ns for 20 ns, centred 52 ns after each bench clock rise,
 * where phase 1e falls at tt; rising in cycle 15 and every second cycle on
@@ -18,20 +20,8 @@ aperture: stage-1 sub-ADC against MDAC sampling instant, input ramped through th
 .include $ROOT/cells/stage_half.spice
 .include $ROOT/cells/flash.spice
 
-* ------------------------------------------------------------------ supply and references
-VDD   vdd     0       {vdd}
-VRP   vrefp_s 0       1.25
-VRN   vrefn_s 0       0.45
-VCM   vcm_s   0       0.85
-RRP   vrefp_s vrefp   20
-RRN   vrefn_s vrefn   20
-RCM   vcm_s   vcm     20
-IB    vdd     ibias   {ibias}
-RIB   vdd     ibias   10meg
-
-* ------------------------------------------------------------------ bench clock
-VCLK  clk_s   0       pulse(0 {vdd} {t0} 0.5n 0.5n {per/2-0.5n} {per})
-RCLK  clk_s   clk     50
+* ------------------------------------------------------------------ sources
+.include $ROOT/benches/sources.inc
 
 * ------------------------------------------------------------------ input
 * A level that the search below sets, plus the ramp. The ramp sits at 0

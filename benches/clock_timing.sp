@@ -3,15 +3,18 @@ clock_timing: non-overlap gaps, early-phase lead, skew and power of clock_genera
 * clock_timing.sp  clock generator timing and power
 * ----------------------------------------------------------------------------
 
-.param vdd  = 1.8
-.param fclk = 10e6
-.param per  = {1/fclk}
-.param half = {0.5/fclk}
+.param vdd     = 1.8
+.param fclk    = 10e6
+.param per     = {1/fclk}
+.param half    = {0.5/fclk}
+.param t0      = {half/2}
+.param ramp    = 100n
+.param powerup = 0
 
-* supply and bench clock
-VDD vdd 0 {vdd}
-VCLK clks 0 pulse(0 {vdd} {half/2} 0.2n 0.2n {half-0.2n} {per})
-RCLK clks clk 50
+* no bias block here, so no bias current
+.param ibias   = 0
+
+.include $ROOT/benches/sources.inc
 
 XDUT vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkd clock_generator
 

@@ -3,25 +3,21 @@ comparator offset at the +Vref/4 threshold
 * comparator_offset.sp  comparator trip point, decision time and energy
 * ----------------------------------------------------------------------------
 
-.param vdd=1.8
+.param vdd     = 1.8
+.param per     = 100n
+.param t0      = 49.9n
+.param ramp    = 100n
+.param powerup = 0
 
-* ------------------------------------------------------------------ supply
-VDD    vdd     0       {vdd}
+* no bias block here, so no bias current
+.param ibias   = 0
 
-* ------------------------------------------------------------------ references
-VREFP  refp_s  0       1.25
-VREFN  refn_s  0       0.45
-VCM    cm_s    0       0.85
-RREFP  refp_s  vrefp   50
-RREFN  refn_s  vrefn   50
-RCM    cm_s    vcm     50
+* ------------------------------------------------------------------ sources
+* bench clock as the strobe: first rise at 50 ns (preset decision), second
+* at 150 ns (decision under test)
+.include $ROOT/benches/sources.inc
 
 XLADDER 0 vrefp vrefn vcm v105 v095 v085 v075 v065 reference_ladder
-
-* ------------------------------------------------------------------ clock
-* first rise at 50 ns (preset decision), second at 150 ns (decision under test)
-VCLK   clk_s   0       pulse(0 {vdd} 49.9n 0.2n 0.2n 49.8n 100n)
-RCLK   clk_s   clk     50
 
 * ------------------------------------------------------------------ input
 * VINP/VINN carry the differential input under test, and VPREP/VPREN add a

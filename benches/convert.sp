@@ -7,29 +7,17 @@ convert: whole converter on transistors, 16 DC inputs, correction RTL in Icarus
 .param per  = {1/fs}
 .param t0   = 200n
 .param ibias = {10u*fs/10e6}
+.param ramp  = 100n
+.param powerup = 1
 
 .include $ROOT/cells/stage_full.spice
 .include $ROOT/cells/stage_half.spice
 .include $ROOT/cells/flash.spice
 .include $ROOT/cells/clockpipe.spice
 
-* supply ramp from zero, so every switched-capacitor node starts uncharged
-VDD   vdd    0      pwl(0 0 100n {vdd})
-
-* references and bias current, ramped with the supply so that no reference
-* forward-biases a junction of the unpowered circuit
-VRP   vrefp_s 0     pwl(0 0 100n 1.25)
-VRN   vrefn_s 0     pwl(0 0 100n 0.45)
-VCM   vcm_s  0      pwl(0 0 100n 0.85)
-RRP   vrefp_s vrefp 20
-RRN   vrefn_s vrefn 20
-RCM   vcm_s  vcm    20
-IB    vdd    ibias  {ibias}
-RIB   vdd    ibias  10meg
-
-* bench clock, rising at t0 + k per
-VCLK  clk_s  0      pulse(0 {vdd} {t0} 0.5n 0.5n {per/2-0.5n} {per})
-RCLK  clk_s  clk    50
+* supply, references and bias current ramped from zero, so every
+* switched-capacitor node starts uncharged
+.include $ROOT/benches/sources.inc
 
 * correction logic reset, released after the first cycle
 VRST  rst    0      pwl(0 0 {t0+1.25*per} 0 {t0+1.25*per+1n} {vdd})

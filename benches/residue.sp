@@ -7,24 +7,13 @@ residue: stage-1 residue against the chosen DAC level, with stage_half load
 .param per  = {1/fs}
 .param t0   = {per/4}
 .param ibias = {10u*fs/10e6}
+.param ramp = 100n
+.param powerup = 0
 
 .include $ROOT/cells/stage_full.spice
 .include $ROOT/cells/stage_half.spice
 
-* supply, references and bias current
-VDD   vdd    0      {vdd}
-VRP   vrefp_s 0     1.25
-VRN   vrefn_s 0     0.45
-VCM   vcm_s  0      0.85
-RRP   vrefp_s vrefp 20
-RRN   vrefn_s vrefn 20
-RCM   vcm_s  vcm    20
-IB    vdd    ibias  {ibias}
-RIB   vdd    ibias  10meg
-
-* bench clock, rising at t0 + k per
-VCLK  clk_s  0      pulse(0 {vdd} {t0} 0.5n 0.5n {per/2-0.5n} {per})
-RCLK  clk_s  clk    50
+.include $ROOT/benches/sources.inc
 
 * input: three lead-in cycles at mid-scale, then 33 levels from -0.8 V to
 * +0.8 V in steps of 50 mV, in the order 13 k mod 33, so that consecutive

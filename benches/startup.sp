@@ -9,6 +9,7 @@ startup: stage_full and stage_half from a supply ramp, fixed input
 .param t0    = {ramp+per/4}
 .param ibias = {10u*fs/10e6}
 .param vin   = 0.275
+.param powerup = 1
 
 .include $ROOT/cells/stage_full.spice
 .include $ROOT/cells/stage_half.spice
@@ -17,20 +18,7 @@ startup: stage_full and stage_half from a supply ramp, fixed input
 * Every source starts at zero and ramps with the supply, so the operating
 * point is all nodes at 0 V and every capacitor starts uncharged.
 
-* supply, references and bias current
-VDD   vdd     0     pwl(0 0 {ramp} {vdd})
-VRP   vrefp_s 0     pwl(0 0 {ramp} 1.25)
-VRN   vrefn_s 0     pwl(0 0 {ramp} 0.45)
-VCM   vcm_s   0     pwl(0 0 {ramp} 0.85)
-RRP   vrefp_s vrefp 20
-RRN   vrefn_s vrefn 20
-RCM   vcm_s   vcm   20
-IB    vdd     ibias pwl(0 0 {ramp} {ibias})
-RIB   vdd     ibias 10meg
-
-* bench clock, first rise a quarter period after the ramp
-VCLK  clk_s   0     pulse(0 {vdd} {t0} 0.5n 0.5n {per/2-0.5n} {per})
-RCLK  clk_s   clk   50
+.include $ROOT/benches/sources.inc
 
 * input held at +275 mV, clear of every threshold of stages 1 to 3
 * (stage 1 D = +1, stage 2 D = -1, stage 3 D = +1)

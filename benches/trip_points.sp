@@ -6,25 +6,15 @@ trip_points: sub-ADC trip points in place, with all 15 comparators on the refere
 .param per   = 100n
 .param t0    = 25n
 .param ibias = 10u
+.param ramp  = 100n
+.param powerup = 0
 
 .include $ROOT/cells/stage_full.spice
 .include $ROOT/cells/stage_half.spice
 .include $ROOT/cells/flash.spice
 
-* ------------------------------------------------------------------ supply and references
-VDD   vdd     0       {vdd}
-VRP   vrefp_s 0       1.25
-VRN   vrefn_s 0       0.45
-VCM   vcm_s   0       0.85
-RRP   vrefp_s vrefp   20
-RRN   vrefn_s vrefn   20
-RCM   vcm_s   vcm     20
-IB    vdd     ibias   {ibias}
-RIB   vdd     ibias   10meg
-
-* ------------------------------------------------------------------ bench clock
-VCLK  clk_s   0       pulse(0 {vdd} {t0} 0.5n 0.5n {per/2-0.5n} {per})
-RCLK  clk_s   clk     50
+* ------------------------------------------------------------------ sources
+.include $ROOT/benches/sources.inc
 
 * ------------------------------------------------------------------ inputs
 * One differential source for each block under test, set by the search
