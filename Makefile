@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all tables test check signoff convert clean
+.PHONY: all tables test check signoff convert crossings clean
 all: tables rtl
 
 include mk/rtl.mk
@@ -38,3 +38,7 @@ convert: rtl
 
 clean:
 	rm -rf build
+
+# block benches at the corner crossings, outside CI (about an hour on 6 cores)
+crossings:
+	$(PYTHON) scripts/crossings.py

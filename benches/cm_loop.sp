@@ -2,171 +2,35 @@ cm_loop  common-mode loop gain of the full and the half OTA
 * ----------------------------------------------------------------------------
 * cm_loop.sp  common-mode loop gain by Tian's method
 * ----------------------------------------------------------------------------
-.param vdd=1.8
+.param vdd     = 1.8
+.param per     = 100n
+.param t0      = 25n
+.param ibias   = 10u
+.param ramp    = 100n
+.param powerup = 0
 
 .include $ROOT/cells/stage_half.spice
 
-* ------------------------------------------------------------------ stage 1 amplifying
-* mdac_full in its amplify phase at D = 0, with the OTA outputs brought out
-* (Y) so that the loop can be broken between them and the network (OUT)
-.subckt full_network VDD VSS XP XN YP YN OUTP OUTN CMC VCM VCMX VREFP VREFN
-+ VBN VBNC VBP VBPC VCMB HI LO
-
-XOTA  VDD VSS XN XP YP YN CMC VBN VBNC VBP VBPC ota_full
-XCMFB VDD VSS OUTP OUTN CMC VCM VCMB LO HI HI LO cmfb_full
-
-* capacitor array, 2 x 100 fF units for Cs and for Cf
-XCSP1 XP BSP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCSP2 XP BSP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP1 XP BFP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP2 XP BFP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCSN1 XN BSN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCSN2 XN BSN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN1 XN BFN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN2 XN BFN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-
-* flip switches, closed
-XSFPN BFP HI OUTP  VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSFPP BFP LO OUTP  VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XSFNN BFN HI OUTN  VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSFNP BFN LO OUTN  VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-
-* DAC: VCM closed, VREFP and VREFN open
-XDZPN BSP HI VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDZPP BSP LO VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDPPN BSP LO VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDPPP BSP HI VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDNPN BSP LO VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDNPP BSP HI VREFN VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDZNN BSN HI VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDZNP BSN LO VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDPNN BSN LO VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDPNP BSN HI VREFN VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDNNN BSN LO VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDNNP BSN HI VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-
-* input switches, open, with the converter input at VCM
-XSISN BSP LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=48  l=0.35 ad=13.92 as=13.92 pd=96.58  ps=96.58
-XSISP BSP HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8  as=34.8  pd=240.58 ps=240.58
-XSIFN BFP LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=48  l=0.35 ad=13.92 as=13.92 pd=96.58  ps=96.58
-XSIFP BFP HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8  as=34.8  pd=240.58 ps=240.58
-XSJSN BSN LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=48  l=0.35 ad=13.92 as=13.92 pd=96.58  ps=96.58
-XSJSP BSN HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8  as=34.8  pd=240.58 ps=240.58
-XSJFN BFN LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=48  l=0.35 ad=13.92 as=13.92 pd=96.58  ps=96.58
-XSJFP BFN HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8  as=34.8  pd=240.58 ps=240.58
-
-* summing-node reset, open
-XSXPN XP LO VCMX   VSS sky130_fd_pr__nfet_01v8_lvt w=12  l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSXPP XP HI VCMX   VDD sky130_fd_pr__pfet_01v8_lvt w=24  l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XSXNN XN LO VCMX   VSS sky130_fd_pr__nfet_01v8_lvt w=12  l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSXNP XN HI VCMX   VDD sky130_fd_pr__pfet_01v8_lvt w=24  l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-
-* output reset, open
-XSOPN OUTP LO VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XSOPP OUTP HI VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSONN OUTN LO VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XSONP OUTN HI VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58   ps=8.58
-
-* estimated wire loads, as mdac_full plus the route to the next stage
-CWXP  XP   VSS 4f
-CWXN  XN   VSS 4f
-CWBSP BSP  VSS 6f
-CWBSN BSN  VSS 6f
-CWBFP BFP  VSS 6f
-CWBFN BFN  VSS 6f
-CWOP  OUTP VSS 25f
-CWON  OUTN VSS 25f
-.ends full_network
-
-* ------------------------------------------------------------------ half stage amplifying
-* mdac_half in its amplify phase at D = 0, with the OTA outputs brought out
-* (Y) so that the loop can be broken between them and the network (OUT)
-.subckt half_network VDD VSS XP XN YP YN OUTP OUTN CMC VCM VCMX VREFP VREFN
-+ VBN VBNC VBP VBPC VCMB HI LO
-
-XOTA  VDD VSS XN XP YP YN CMC VBN VBNC VBP VBPC ota_half
-XCMFB VDD VSS OUTP OUTN CMC VCM VCMB LO HI HI LO cmfb_half
-
-* capacitor array, one 100 fF unit for Cs and for Cf
-XCSP XP BSP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP XP BFP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCSN XN BSN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN XN BFN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-
-* flip switches, closed
-XSFPN BFP HI OUTP  VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSFPP BFP LO OUTP  VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XSFNN BFN HI OUTN  VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSFNP BFN LO OUTN  VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-
-* DAC: VCM closed, VREFP and VREFN open
-XDZPN BSP HI VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDZPP BSP LO VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDPPN BSP LO VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDPPP BSP HI VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDNPN BSP LO VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDNPP BSP HI VREFN VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDZNN BSN HI VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDZNP BSN LO VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDPNN BSN LO VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDPNP BSN HI VREFN VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDNNN BSN LO VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDNNP BSN HI VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-
-* input switches, open, with the previous stage's outputs at VCM
-XSISN BSP LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSISP BSP HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XSIFN BFP LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSIFP BFP HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XSJSN BSN LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSJSP BSN HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XSJFN BFN LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSJFP BFN HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-
-* summing-node reset, open
-XSXPN XP LO VCMX   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSXPP XP HI VCMX   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSXNN XN LO VCMX   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSXNP XN HI VCMX   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* output reset, open
-XSOPN OUTP LO VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XSOPP OUTP HI VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSONN OUTN LO VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XSONP OUTN HI VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58   ps=8.58
-
-* estimated wire loads, as mdac_half plus the route to the next stage
-CWXP  XP   VSS 4f
-CWXN  XN   VSS 4f
-CWBSP BSP  VSS 6f
-CWBSN BSN  VSS 6f
-CWBFP BFP  VSS 6f
-CWBFN BFN  VSS 6f
-CWOP  OUTP VSS 25f
-CWON  OUTN VSS 25f
-.ends half_network
-
 * ------------------------------------------------------------------ sources
-* Each loop has its own bias block, so neither loop's signal reaches the other.
-VDD   vdd     0       {vdd}
-VRP   vrefp_s 0       1.25
-VRN   vrefn_s 0       0.45
-VCM   vcm_s   0       0.85
-RRP   vrefp_s vrefp   20
-RRN   vrefn_s vrefn   20
-RCM   vcm_s   vcm     20
+.include $ROOT/benches/sources.inc
+
 VHI   hi      0       {vdd}
 VLO   lo      0       0
 
 XREF  0 vrefp vrefn vcm v105 v095 v085 v075 v065 reference_ladder
 
 * ------------------------------------------------------------------ stage 1 loop with a stage_half load
-IB_full    vdd ibias_full 10u
-RIB_full   vdd ibias_full 10meg
-XBIAS_full vdd 0 ibias_full vbn_full vbnc_full vbp_full vbpc_full vcmb_full vcmx_full bias
+XBIAS_full vdd 0 ibias vbn_full vbnc_full vbp_full vbpc_full vcmb_full vcmx_full bias
 
-XFULL vdd 0 xp_full xn_full yp_full yn_full outp_full outn_full cmc_full vcm vcmx_full
-+ vrefp vrefn vbn_full vbnc_full vbp_full vbpc_full vcmb_full hi lo full_network
+* The MDAC's own OTA, CMFB and network cells, joined as in the MDAC but for
+* the break between the OTA outputs (y) and the network (out). The network
+* is held in its amplify phase at D = 0, with its inputs at VCM.
+XOTA_full  vdd 0 xn_full xp_full yp_full yn_full cmc_full vbn_full vbnc_full vbp_full vbpc_full ota_full
+XCMFB_full vdd 0 outp_full outn_full cmc_full vcm vcmb_full lo hi hi lo cmfb_full
+XNET_full  vdd 0 vcm vcm xp_full xn_full outp_full outn_full vrefp vrefn vcm vcmx_full
++ lo hi hi lo lo hi lo hi hi lo mdac_full_network
+CRP_full   outp_full 0 10f
+CRN_full   outn_full 0 10f
 
 * Tian's injection
 VTP_full outp_full yp_full   dc 0 ac 0
@@ -189,12 +53,18 @@ RCMC_full cmc_full  vcmc_full 1g
 VCMC_full vcmc_full 0         0.75
 
 * ------------------------------------------------------------------ half-stage loop with a stage_half load
-IB_half    vdd ibias_half 10u
+* a bias block and bias current of its own, so neither loop's signal
+* reaches the other
+IB_half    vdd ibias_half {ibias}
 RIB_half   vdd ibias_half 10meg
 XBIAS_half vdd 0 ibias_half vbn_half vbnc_half vbp_half vbpc_half vcmb_half vcmx_half bias
 
-XHALF vdd 0 xp_half xn_half yp_half yn_half outp_half outn_half cmc_half vcm vcmx_half
-+ vrefp vrefn vbn_half vbnc_half vbp_half vbpc_half vcmb_half hi lo half_network
+XOTA_half  vdd 0 xn_half xp_half yp_half yn_half cmc_half vbn_half vbnc_half vbp_half vbpc_half ota_half
+XCMFB_half vdd 0 outp_half outn_half cmc_half vcm vcmb_half lo hi hi lo cmfb_half
+XNET_half  vdd 0 vcm vcm xp_half xn_half outp_half outn_half vrefp vrefn vcm vcmx_half
++ lo hi hi lo lo hi lo hi hi lo mdac_half_network
+CRP_half   outp_half 0 10f
+CRN_half   outn_half 0 10f
 
 * Tian's injection
 VTP_half outp_half yp_half   dc 0 ac 0

@@ -2,100 +2,36 @@ half_loop  half-stage OTA loop gain with the stage_half and the flash load
 * ----------------------------------------------------------------------------
 * half_loop.sp  stages 2 to 6 differential loop gain by Tian's method
 * ----------------------------------------------------------------------------
-.param vdd=1.8
+.param vdd     = 1.8
+.param per     = 100n
+.param t0      = 25n
+.param ibias   = 10u
+.param ramp    = 100n
+.param powerup = 0
 
 .include $ROOT/cells/stage_half.spice
 .include $ROOT/cells/flash.spice
 
-* ------------------------------------------------------------------ half stage amplifying
-* mdac_half in its amplify phase at D = 0, with the OTA outputs brought out
-* (Y) so that the loop can be broken between them and the network (OUT)
-.subckt half_network VDD VSS XP XN YP YN OUTP OUTN CMC VCM VCMX VREFP VREFN
-+ VBN VBNC VBP VBPC VCMB HI LO
-
-XOTA  VDD VSS XN XP YP YN CMC VBN VBNC VBP VBPC ota_half
-XCMFB VDD VSS OUTP OUTN CMC VCM VCMB LO HI HI LO cmfb_half
-
-* capacitor array, one 100 fF unit for Cs and for Cf
-XCSP XP BSP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP XP BFP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCSN XN BSN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN XN BFN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-
-* flip switches, closed
-XSFPN BFP HI OUTP  VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSFPP BFP LO OUTP  VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XSFNN BFN HI OUTN  VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSFNP BFN LO OUTN  VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-
-* DAC: VCM closed, VREFP and VREFN open
-XDZPN BSP HI VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDZPP BSP LO VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDPPN BSP LO VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDPPP BSP HI VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDNPN BSP LO VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDNPP BSP HI VREFN VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDZNN BSN HI VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDZNP BSN LO VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDPNN BSN LO VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDPNP BSN HI VREFN VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XDNNN BSN LO VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XDNNP BSN HI VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-
-* input switches, open, with the previous stage's outputs at VCM
-XSISN BSP LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSISP BSP HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XSIFN BFP LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSIFP BFP HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XSJSN BSN LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSJSP BSN HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-XSJFN BFN LO VCM   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
-XSJFP BFN HI VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48  as=3.48  pd=24.58  ps=24.58
-
-* summing-node reset, open
-XSXPN XP LO VCMX   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSXPP XP HI VCMX   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSXNN XN LO VCMX   VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSXNP XN HI VCMX   VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* output reset, open
-XSOPN OUTP LO VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XSOPP OUTP HI VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58   ps=8.58
-XSONN OUTN LO VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XSONP OUTN HI VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58   ps=8.58
-
-* estimated wire loads, as mdac_half plus the route to the next stage
-CWXP  XP   VSS 4f
-CWXN  XN   VSS 4f
-CWBSP BSP  VSS 6f
-CWBSN BSN  VSS 6f
-CWBFP BFP  VSS 6f
-CWBFN BFN  VSS 6f
-CWOP  OUTP VSS 25f
-CWON  OUTN VSS 25f
-.ends half_network
-
 * ------------------------------------------------------------------ sources
-* Each loop has its own bias block, so neither loop's signal reaches the other.
-VDD   vdd     0       {vdd}
-VRP   vrefp_s 0       1.25
-VRN   vrefn_s 0       0.45
-VCM   vcm_s   0       0.85
-RRP   vrefp_s vrefp   20
-RRN   vrefn_s vrefn   20
-RCM   vcm_s   vcm     20
+.include $ROOT/benches/sources.inc
+
 VHI   hi      0       {vdd}
 VLO   lo      0       0
 
 XREF  0 vrefp vrefn vcm v105 v095 v085 v075 v065 reference_ladder
 
 * ------------------------------------------------------------------ loop with a stage_half load
-IB_stage    vdd ibias_stage 10u
-RIB_stage   vdd ibias_stage 10meg
-XBIAS_stage vdd 0 ibias_stage vbn_stage vbnc_stage vbp_stage vbpc_stage vcmb_stage vcmx_stage bias
+XBIAS_stage vdd 0 ibias vbn_stage vbnc_stage vbp_stage vbpc_stage vcmb_stage vcmx_stage bias
 
-XSTAGE vdd 0 xp_stage xn_stage yp_stage yn_stage outp_stage outn_stage cmc_stage vcm vcmx_stage
-+ vrefp vrefn vbn_stage vbnc_stage vbp_stage vbpc_stage vcmb_stage hi lo half_network
+* The MDAC's own OTA, CMFB and network cells, joined as in the MDAC but for
+* the break between the OTA outputs (y) and the network (out). The network
+* is held in its amplify phase at D = 0, with its inputs at VCM.
+XOTA_stage  vdd 0 xn_stage xp_stage yp_stage yn_stage cmc_stage vbn_stage vbnc_stage vbp_stage vbpc_stage ota_half
+XCMFB_stage vdd 0 outp_stage outn_stage cmc_stage vcm vcmb_stage lo hi hi lo cmfb_half
+XNET_stage  vdd 0 vcm vcm xp_stage xn_stage outp_stage outn_stage vrefp vrefn vcm vcmx_stage
++ lo hi hi lo lo hi lo hi hi lo mdac_half_network
+CRP_stage   outp_stage 0 10f
+CRN_stage   outn_stage 0 10f
 
 * Tian's injection
 VTP_stage outp_stage yp_stage   dc 0 ac 0
@@ -118,12 +54,18 @@ RCMC_stage cmc_stage  vcmc_stage 1g
 VCMC_stage vcmc_stage 0          0.75
 
 * ------------------------------------------------------------------ loop with the flash load
-IB_flash    vdd ibias_flash 10u
+* a bias block and bias current of its own, so neither loop's signal
+* reaches the other
+IB_flash    vdd ibias_flash {ibias}
 RIB_flash   vdd ibias_flash 10meg
 XBIAS_flash vdd 0 ibias_flash vbn_flash vbnc_flash vbp_flash vbpc_flash vcmb_flash vcmx_flash bias
 
-XFLASH vdd 0 xp_flash xn_flash yp_flash yn_flash outp_flash outn_flash cmc_flash vcm vcmx_flash
-+ vrefp vrefn vbn_flash vbnc_flash vbp_flash vbpc_flash vcmb_flash hi lo half_network
+XOTA_flash  vdd 0 xn_flash xp_flash yp_flash yn_flash cmc_flash vbn_flash vbnc_flash vbp_flash vbpc_flash ota_half
+XCMFB_flash vdd 0 outp_flash outn_flash cmc_flash vcm vcmb_flash lo hi hi lo cmfb_half
+XNET_flash  vdd 0 vcm vcm xp_flash xn_flash outp_flash outn_flash vrefp vrefn vcm vcmx_flash
++ lo hi hi lo lo hi lo hi hi lo mdac_half_network
+CRP_flash   outp_flash 0 10f
+CRN_flash   outn_flash 0 10f
 
 * Tian's injection
 VTP_flash outp_flash yp_flash   dc 0 ac 0

@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# crossings.py  block benches at the corner crossings, outside CI
+# ----------------------------------------------------------------------------
+"""Run each block's shortest bench once at every crossing that the
+specification's ranges allow, and write the table of row figures.
+
+Each crossing gets a configuration of its own under build/crossings, made
+from signoff/clockpipe.toml with one more corner and a name of its own, so
+that runs of one bench at two crossings never share a run folder. signoff
+judges every row; this script only gathers what it wrote in values.csv.
+"""
+
+import argparse
+import csv
+import pathlib
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "clockpipe.toml"
+BUILD = ROOT / "build" / "crossings"
+
+# ------------------------------------------------------------------ crossings
+# name, process, supply, temperature, resistors and capacitors
+CROSSINGS = [
+    ("ff_1v7_hot",  "ff", 1.7,  85, "low"),
+    ("ff_cold",     "ff", 1.9, -40, "low"),
+    ("ss_low_rc",   "ss", 1.7, -40, "low"),
+    ("ff_high_rc",  "ff", 1.9,  85, "high"),
+    ("tt_high_rc",  "tt", 1.8,  25, "high"),
+    ("tt_low_rc",   "tt", 1.8,  25, "low"),
+]
+
+BENCHES = ["ota_loop", "half_loop", "cm_loop", "comparator_offset", "clock_timing",
+           "switches", "residue", "startup", "trip_points", "aperture"]
+
+
+def configuration(crossing):
+    """Configuration text for one crossing."""
+    name, process, vdd, temp, passives = crossing
+    lines = CONFIG.read_text().splitlines()
+    include = next(index for index, line in enumerate(lines) if line.startswith("include"))
+    lines.insert(include + 1, f'name = "crossing_{name}"')
+    lines += ["", "[[corner]]", f'name    = "{name}"', f'process = "{process}"',
+              f"vdd     = {vdd}", f"temp    = {temp}", f'res     = "{passives}"',
+              f'cap     = "{passives}"', ""]
+    return "\n".join(lines)
+
+
+def run(crossing, bench):
+    """One bench at one crossing; returns the rows that signoff wrote."""
+    name = crossing[0]
+    log = BUILD / f"{name}.{bench}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["signoff", "sim", str(BUILD / f"{name}.toml"), bench,
+                                 "--corner", name], cwd=ROOT, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    values = ROOT / "build" / "signoff" / f"crossing_{name}.sim.{bench}" / "spec" / "values.csv"
+    rows = []
+    if values.exists():
+        with open(values) as handle:
+            rows = [row for row in csv.DictReader(handle)]
+    if status != 0 or not rows:
+        rows.append({"row": f"{bench} (run)", "where": name, "value": "failed",
+                     "unit": f"see build/crossings/{log.name}"})
+    return rows
+
+
+def table(results, limits):
+    """reStructuredText list table, a line for each row and crossing."""
+    out = [".. Written by scripts/crossings.py (make crossings); do not edit.", "",
+           ".. list-table::", "   :header-rows: 1", "",
+           "   * - Row", "     - Limit"]
+    out += [f"     - {name}" for name, *_ in CROSSINGS]
+    rows = sorted({row["row"] for rows in results.values() for row in rows})
+    for row in rows:
+        out += [f"   * - {row}", f"     - {limits.get(row, '')}"]
+        for name, *_ in CROSSINGS:
+            found = [item for item in results.get(name, []) if item["row"] == row]
+            out.append("     - " + ", ".join(item["value"] for item in found))
+    return "\n".join(out) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--workers", type=int, default=6)
+    parser.add_argument("--out", default="doc/crossings_table.rst")
+    args = parser.parse_args()
+
+    BUILD.mkdir(parents=True, exist_ok=True)
+    for crossing in CROSSINGS:
+        (BUILD / f"{crossing[0]}.toml").write_text(configuration(crossing))
+
+    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES]
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        done = list(pool.map(lambda job: (job[0][0], run(*job)), jobs))
+    results = {}
+    for name, rows in done:
+        results.setdefault(name, []).extend(rows)
+
+    limits = {}
+    for path in (ROOT / "signoff" / "clockpipe.limits.toml", CONFIG):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            bound = [f"at least {spec['min']}" if "min" in spec else "",
+                     f"at most {spec['max']}" if "max" in spec else ""]
+            limits[spec["name"]] = " ".join(part for part in bound if part) + f" {spec.get('unit', '')}"
+
+    (ROOT / args.out).write_text(table(results, limits))
+    failed = [row for rows in results.values() for row in rows if row["value"] == "failed"]
+    for row in failed:
+        print(f"crossings: {row['row']} at {row['where']} failed, {row['unit']}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
