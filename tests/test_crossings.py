@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# test_crossings.py  crossing configurations and their table
+# ----------------------------------------------------------------------------
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import crossings  # noqa: E402
+
+
+def test_configuration_adds_one_corner_and_a_name():
+    crossing = ("ff_cold", "ff", 1.9, -40, "low")
+    text = crossings.configuration(crossing)
+    parsed = tomllib.loads(text)
+    assert parsed["name"] == "crossing_ff_cold"
+    assert parsed["corner"] == [{"name": "ff_cold", "process": "ff", "vdd": 1.9,
+                                 "temp": -40, "res": "low", "cap": "low"}]
+    assert [bench["name"] for bench in parsed["bench"]] == \
+        [bench["name"] for bench in tomllib.loads(crossings.CONFIG.read_text())["bench"]]
+
+
+def test_table_keeps_each_crossing_in_its_column():
+    names = [name for name, *_ in crossings.CROSSINGS]
+    results = {names[0]: [{"row": "clock_gap", "value": "1.4"}],
+               names[-1]: [{"row": "clock_gap", "value": "2.1"},
+                           {"row": "residue (run)", "value": "failed"}]}
+    lines = crossings.table(results, {"clock_gap": "at least 1.5 ns"}).splitlines()
+    start = lines.index("   * - clock_gap")
+    cells = lines[start + 2:start + 2 + len(names)]
+    assert cells[0] == "     - 1.4" and cells[-1] == "     - 2.1"
+    assert all(cell == "     - " for cell in cells[1:-1])
+    assert "   * - residue (run)" in lines
