@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all tables test check signoff convert crossings clean
+.PHONY: all tables test check signoff convert crossings trip-mismatch clean
 all: tables rtl
 
 include mk/rtl.mk
@@ -24,7 +24,7 @@ test: rtl
 # every configuration in signoff/, limits files excepted
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl
+signoff: rtl layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: tables test signoff
@@ -36,9 +36,27 @@ convert: rtl
 	signoff sim signoff/clockpipe.toml convert --corner tt
 	cat $(CONVERT_RUN)/post.log
 
+# stage-1 MDAC drawing, its four GDS files and a picture of the whole
+LAYOUT_GDS := $(addprefix build/gds/,ota_full.gds cmfb_full.gds mdac_full_network.gds mdac_full.gds)
+
+.PHONY: layout layout_picture
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/mdac_full.py
+	$(PYTHON) layout/mdac_full.py build/gds
+
+layout_picture: doc/mdac_full_layout.png
+
+doc/mdac_full_layout.png: layout/mdac_full_picture.py build/gds/mdac_full.gds
+	klayout -zz -r layout/mdac_full_picture.py -rd gds=build/gds/mdac_full.gds -rd png=$@
+
 clean:
 	rm -rf build
 
 # block benches at the corner crossings, outside CI (about an hour on 6 cores)
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# in-place trip points with 30 mismatch samples, outside CI (about 236 CPU-minutes)
+trip-mismatch:
+	signoff sim long/trip_mismatch.toml mismatch_trips --corner tt --samples 30

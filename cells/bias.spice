@@ -34,11 +34,16 @@ XMB14 VCMB VBPC NC1  VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 XMB15 VCMB VBNC NC2  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; NMOS cascode unit
 XMB16 NC2  VCMB VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; CMC unit, 5.0 uA/um, gm/ID 12 at L=0.5 (tt)
 
-* input common mode: replica of the input device over the tail drop
+* input common mode: replica of the input device over the sink level
+* A follower matched to the NMOS cascode unit holds the replica's source at
+* the OTA sink level. A resistor there gave a drop of IBIAS times R, which
+* doubled at 20 MS/s and followed the resistor corner. The sink takes 10 uA
+* more than the replica delivers, so the follower always conducts.
 XMB17 NX1  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58       ; 20 uA
 XMB18 VCMX VBPC NX1  VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; 20 uA
 XMB19 VCMX VCMX NX2  VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.5 m=4 mult=4 ad=0.5075 as=0.5075 pd=4.08 ps=4.08  ; 4 input fingers at the input density, 2.86 uA/um (tt)
-XRB1  NX2  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=12.5         ; 12 kOhm, 0.24 V of tail drop at 20 uA
+XMB20 VDD  VBNC NX2  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; NMOS cascode unit at its density, 10 uA, source at the sink level
+XMB21 NX2  VBN  VSS  VSS sky130_fd_pr__nfet_01v8 w=6.5 l=1 m=3 mult=3 ad=1.885 as=1.885 pd=13.58 ps=13.58   ; 3 NMOS units, 30 uA
 
 * estimated wire loads
 CW1 VBN  VSS 20f
@@ -47,4 +52,5 @@ CW3 VBP  VSS 20f
 CW4 VBPC VSS 20f
 CW5 VCMB VSS 10f
 CW6 VCMX VSS 10f
+CW7 NX2  VSS 5f
 .ends bias

@@ -52,8 +52,11 @@ XD2 d1 a  vdd vss clock_generator_inv wn=0.42 wp=1 l=1
 XE a early earlyb vdd vss clock_generator_pair s=0.4       ; summing-node switches and strobes only
 
 * lead delay
-XL1 a  l1 vdd vss clock_generator_inv wn=0.42 wp=1 l=0.35  ; L 0.35 pair sets the early-phase lead, 0.3 to 0.6 ns at every corner
-XL2 l1 b  vdd vss clock_generator_inv wn=0.42 wp=1 l=0.35
+* The early-phase lead must stay within 0.3 to 0.6 ns from ff at 1.9 V and
+* -40 C to ss at 1.7 V and 85 C, a window of 2:1. Minimum-width L 0.35
+* inverters spread 2.0:1 over that range, these about 1.8:1.
+XL1 a  l1 vdd vss clock_generator_inv wn=0.84 wp=2 l=0.42  ; L 0.42 sets 0.32 to 0.56 ns of lead, twice minimum width for a smaller spread
+XL2 l1 b  vdd vss clock_generator_inv wn=1.68 wp=4 l=0.35  ; twice XL1, a sharp edge into the main pair
 
 * main pair
 XP b phase phaseb vdd vss clock_generator_pair s=1         ; sized for 1.5 pF of switch gates per phase line

@@ -15,8 +15,4 @@ XC2 OUTN CMC sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85               ; as XC1
 * preset switch
 XM1 CMC S  VCMB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; VCMB is near 0.77 V, where the NMOS half carries the preset
 XM2 CMC SB VCMB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; twice XM1, to cancel part of its charge injection
-
-* estimated wire loads
-CW1 CMC  VSS 3f
-CW2 VCMB VSS 2f
 .ends cmfb_full

@@ -45,16 +45,6 @@ XDNP BSP VREFN SELN SELNB VDD VSS mdac_full_tg_small
 XDPN BSN VREFN SELP SELPB VDD VSS mdac_full_tg_small
 XDZN BSN VCM   SELZ SELZB VDD VSS mdac_full_tg_small
 XDNN BSN VREFP SELN SELNB VDD VSS mdac_full_tg_small
-
-* estimated wire loads
-CWXP XP VSS 4f
-CWXN XN VSS 4f
-CWBSP BSP VSS 6f
-CWBSN BSN VSS 6f
-CWBFP BFP VSS 6f
-CWBFN BFN VSS 6f
-CWOP OUTP VSS 15f
-CWON OUTN VSS 15f
 .ends mdac_full_network
 
 

@@ -79,19 +79,4 @@ XB17 DIODN2 REFN   TAILN2 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5          
 XB18 NGATEN SINKN  TAILN2 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB12
 XB19 DIODN2 DIODN2 VSS    VSS sky130_fd_pr__nfet_01v8     w=1    l=1                ad=0.29   as=0.29   pd=2.58  ps=2.58   ; as XB14
 XB20 NGATEN DIODN2 VSS    VSS sky130_fd_pr__nfet_01v8     w=1    l=1                ad=0.29   as=0.29   pd=2.58  ps=2.58   ; as XB14
-
-* estimated wire loads
-CW1  FOLDP  VSS 5f
-CW2  FOLDN  VSS 5f
-CW3  OUTP   VSS 8f
-CW4  OUTN   VSS 8f
-CW5  TAIL   VSS 3f
-CW6  CMC    VSS 3f
-CW7  PGATEP VSS 4f
-CW8  PGATEN VSS 4f
-CW9  NGATEP VSS 3f
-CW10 NGATEN VSS 3f
-CW11 SHIFTP VSS 2f
-CW12 SHIFTN VSS 2f
-CW13 SHIFTR VSS 2f
 .ends ota_full

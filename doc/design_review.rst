@@ -162,3 +162,50 @@ specification. Each was run on the circuit as built.
      - ota_loop takes gain and margin at the balanced output and at +0.4 V
        and -0.4 V per side and reports the lowest of each.
      - ota_loop (rows ota_dc_gain and ota_phase_margin); half_loop the same.
+
+3 Review of the first cut
+=========================
+
+The first cut on transistors was read cell by cell and bench by bench, CI
+was run on a clean clone, and the corner crossings were run once. The tags
+continue those of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - ota_loop, half_loop and cm_loop rebuilt the MDAC's capacitors and
+       switches inside the bench, so a change to mdac_full was not seen by
+       its own stability rows, and the stage-1 loop could never be judged
+       on the drawn block.
+     - leaves a requirement unchecked
+     - Each MDAC is split into its OTA, its CMFB and a network cell
+       (mdac_full_network, mdac_half_network) holding the capacitors,
+       switches and DAC decode, with the summing nodes and OTA outputs as
+       ports. mdac_full and mdac_half only join the three. The loop benches
+       instantiate the three cells and break the loop between the OTA
+       outputs and the network. The three stage-1 leaves and mdac_full are
+       drawn, so the loop rows simulate the extracted OTA in its extracted
+       network.
+     - ota_loop at tt on the schematic printed 91.606 dB and 76.117 degrees
+       before the split and the same after it; half_loop 78.57 degrees
+       before and after. On the extracted leaves ota_loop printed 91.5 dB and
+       73.0 degrees, with the crossover down from 94 to 67 MHz.
+   * - R11
+     - Sources with their impedances and the bench clock were written out
+       in seven decks and had drifted apart (references through 20 Ohm in
+       most, 50 Ohm in comparator_offset).
+     - benches disagree
+     - One include, benches/sources.inc, holds the supply, references,
+       bias current and bench clock, each through its source impedance, with
+       an optional ramp from zero.
+     - residue, startup, aperture, trip_points, convert, comparator_offset,
+       clock_timing, the three loop benches and the mismatch benches include
+       it. clock_timing at tt gave a 2.02 ns gap and a 0.39 ns lead before
+       and after.

@@ -86,6 +86,7 @@ def table(results, limits):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--workers", type=int, default=6)
+    parser.add_argument("--benches", nargs="+", default=BENCHES, choices=BENCHES)
     parser.add_argument("--out", default="doc/crossings_table.rst")
     args = parser.parse_args()
 
@@ -93,7 +94,7 @@ def main():
     for crossing in CROSSINGS:
         (BUILD / f"{crossing[0]}.toml").write_text(configuration(crossing))
 
-    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES]
+    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in args.benches]
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         done = list(pool.map(lambda job: (job[0][0], run(*job)), jobs))
     results = {}
@@ -107,7 +108,9 @@ def main():
                      f"at most {spec['max']}" if "max" in spec else ""]
             limits[spec["name"]] = " ".join(part for part in bound if part) + f" {spec.get('unit', '')}"
 
-    (ROOT / args.out).write_text(table(results, limits))
+    skipped = [bench for bench in BENCHES if bench not in args.benches]
+    note = f"\nNot run in this table: {', '.join(skipped)}.\n" if skipped else ""
+    (ROOT / args.out).write_text(table(results, limits) + note)
     failed = [row for rows in results.values() for row in rows if row["value"] == "failed"]
     for row in failed:
         print(f"crossings: {row['row']} at {row['where']} failed, {row['unit']}", file=sys.stderr)
