@@ -23,47 +23,47 @@ convert: whole converter on transistors, 16 DC inputs, correction RTL in Icarus
 VRST  rst    0      pwl(0 0 {t0+1.25*per} 0 {t0+1.25*per+1n} {vdd})
 
 * input: six lead-in cycles at mid-scale, then the centres of codes 17 n
-* (n = 0 to 15) in the order 7 j mod 16, each from a rise of the bench clock.
-* These inputs give every stage all three decisions and the flash all four
-* codes.
+* (n = 0 to 15) in the order 7 j mod 16, each 4 ns after a rise of the bench
+* clock, once stage 2 has sampled (as in residue). These inputs give every
+* stage all three decisions and the flash all four codes.
 VINP inp_s 0 pwl(
 + 0 0 100n 0.85
-+ {t0+6*per} 0.8500000 {t0+6*per+1n} 0.4515625
-+ {t0+7*per} 0.4515625 {t0+7*per+1n} 0.8234375
-+ {t0+8*per} 0.8234375 {t0+8*per+1n} 1.1953125
-+ {t0+9*per} 1.1953125 {t0+9*per+1n} 0.7171875
-+ {t0+10*per} 0.7171875 {t0+10*per+1n} 1.0890625
-+ {t0+11*per} 1.0890625 {t0+11*per+1n} 0.6109375
-+ {t0+12*per} 0.6109375 {t0+12*per+1n} 0.9828125
-+ {t0+13*per} 0.9828125 {t0+13*per+1n} 0.5046875
-+ {t0+14*per} 0.5046875 {t0+14*per+1n} 0.8765625
-+ {t0+15*per} 0.8765625 {t0+15*per+1n} 1.2484375
-+ {t0+16*per} 1.2484375 {t0+16*per+1n} 0.7703125
-+ {t0+17*per} 0.7703125 {t0+17*per+1n} 1.1421875
-+ {t0+18*per} 1.1421875 {t0+18*per+1n} 0.6640625
-+ {t0+19*per} 0.6640625 {t0+19*per+1n} 1.0359375
-+ {t0+20*per} 1.0359375 {t0+20*per+1n} 0.5578125
-+ {t0+21*per} 0.5578125 {t0+21*per+1n} 0.9296875
-+ {t0+22*per} 0.9296875 {t0+22*per+1n} 0.8500000)
++ {t0+6*per+4n} 0.8500000 {t0+6*per+5n} 0.4515625
++ {t0+7*per+4n} 0.4515625 {t0+7*per+5n} 0.8234375
++ {t0+8*per+4n} 0.8234375 {t0+8*per+5n} 1.1953125
++ {t0+9*per+4n} 1.1953125 {t0+9*per+5n} 0.7171875
++ {t0+10*per+4n} 0.7171875 {t0+10*per+5n} 1.0890625
++ {t0+11*per+4n} 1.0890625 {t0+11*per+5n} 0.6109375
++ {t0+12*per+4n} 0.6109375 {t0+12*per+5n} 0.9828125
++ {t0+13*per+4n} 0.9828125 {t0+13*per+5n} 0.5046875
++ {t0+14*per+4n} 0.5046875 {t0+14*per+5n} 0.8765625
++ {t0+15*per+4n} 0.8765625 {t0+15*per+5n} 1.2484375
++ {t0+16*per+4n} 1.2484375 {t0+16*per+5n} 0.7703125
++ {t0+17*per+4n} 0.7703125 {t0+17*per+5n} 1.1421875
++ {t0+18*per+4n} 1.1421875 {t0+18*per+5n} 0.6640625
++ {t0+19*per+4n} 0.6640625 {t0+19*per+5n} 1.0359375
++ {t0+20*per+4n} 1.0359375 {t0+20*per+5n} 0.5578125
++ {t0+21*per+4n} 0.5578125 {t0+21*per+5n} 0.9296875
++ {t0+22*per+4n} 0.9296875 {t0+22*per+5n} 0.8500000)
 VINN inn_s 0 pwl(
 + 0 0 100n 0.85
-+ {t0+6*per} 0.8500000 {t0+6*per+1n} 1.2484375
-+ {t0+7*per} 1.2484375 {t0+7*per+1n} 0.8765625
-+ {t0+8*per} 0.8765625 {t0+8*per+1n} 0.5046875
-+ {t0+9*per} 0.5046875 {t0+9*per+1n} 0.9828125
-+ {t0+10*per} 0.9828125 {t0+10*per+1n} 0.6109375
-+ {t0+11*per} 0.6109375 {t0+11*per+1n} 1.0890625
-+ {t0+12*per} 1.0890625 {t0+12*per+1n} 0.7171875
-+ {t0+13*per} 0.7171875 {t0+13*per+1n} 1.1953125
-+ {t0+14*per} 1.1953125 {t0+14*per+1n} 0.8234375
-+ {t0+15*per} 0.8234375 {t0+15*per+1n} 0.4515625
-+ {t0+16*per} 0.4515625 {t0+16*per+1n} 0.9296875
-+ {t0+17*per} 0.9296875 {t0+17*per+1n} 0.5578125
-+ {t0+18*per} 0.5578125 {t0+18*per+1n} 1.0359375
-+ {t0+19*per} 1.0359375 {t0+19*per+1n} 0.6640625
-+ {t0+20*per} 0.6640625 {t0+20*per+1n} 1.1421875
-+ {t0+21*per} 1.1421875 {t0+21*per+1n} 0.7703125
-+ {t0+22*per} 0.7703125 {t0+22*per+1n} 0.8500000)
++ {t0+6*per+4n} 0.8500000 {t0+6*per+5n} 1.2484375
++ {t0+7*per+4n} 1.2484375 {t0+7*per+5n} 0.8765625
++ {t0+8*per+4n} 0.8765625 {t0+8*per+5n} 0.5046875
++ {t0+9*per+4n} 0.5046875 {t0+9*per+5n} 0.9828125
++ {t0+10*per+4n} 0.9828125 {t0+10*per+5n} 0.6109375
++ {t0+11*per+4n} 0.6109375 {t0+11*per+5n} 1.0890625
++ {t0+12*per+4n} 1.0890625 {t0+12*per+5n} 0.7171875
++ {t0+13*per+4n} 0.7171875 {t0+13*per+5n} 1.1953125
++ {t0+14*per+4n} 1.1953125 {t0+14*per+5n} 0.8234375
++ {t0+15*per+4n} 0.8234375 {t0+15*per+5n} 0.4515625
++ {t0+16*per+4n} 0.4515625 {t0+16*per+5n} 0.9296875
++ {t0+17*per+4n} 0.9296875 {t0+17*per+5n} 0.5578125
++ {t0+18*per+4n} 0.5578125 {t0+18*per+5n} 1.0359375
++ {t0+19*per+4n} 1.0359375 {t0+19*per+5n} 0.6640625
++ {t0+20*per+4n} 0.6640625 {t0+20*per+5n} 1.1421875
++ {t0+21*per+4n} 1.1421875 {t0+21*per+5n} 0.7703125
++ {t0+22*per+4n} 0.7703125 {t0+22*per+5n} 0.8500000)
 RINP  inp_s  inp    50
 RINN  inn_s  inn    50
 

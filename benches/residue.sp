@@ -17,77 +17,80 @@ residue: stage-1 residue against the chosen DAC level, with stage_half load
 
 * input: three lead-in cycles at mid-scale, then 33 levels from -0.8 V to
 * +0.8 V in steps of 50 mV, in the order 13 k mod 33, so that consecutive
-* samples are far apart. Each level starts at a rise of the bench clock.
+* samples are far apart. Each level starts 4 ns after a rise of the bench
+* clock, once stage 2 has sampled and before phase 1 closes the input
+* switches. A step at the clock edge itself reached the bottom plates
+* through the open input switches of the drawn MDAC while stage 2 sampled.
 VINP inp_s 0 pwl(
 + 0 0.85
-+ {t0+3*per} 0.850 {t0+3*per+1n} 0.450
-+ {t0+4*per} 0.450 {t0+4*per+1n} 0.775
-+ {t0+5*per} 0.775 {t0+5*per+1n} 1.100
-+ {t0+6*per} 1.100 {t0+6*per+1n} 0.600
-+ {t0+7*per} 0.600 {t0+7*per+1n} 0.925
-+ {t0+8*per} 0.925 {t0+8*per+1n} 1.250
-+ {t0+9*per} 1.250 {t0+9*per+1n} 0.750
-+ {t0+10*per} 0.750 {t0+10*per+1n} 1.075
-+ {t0+11*per} 1.075 {t0+11*per+1n} 0.575
-+ {t0+12*per} 0.575 {t0+12*per+1n} 0.900
-+ {t0+13*per} 0.900 {t0+13*per+1n} 1.225
-+ {t0+14*per} 1.225 {t0+14*per+1n} 0.725
-+ {t0+15*per} 0.725 {t0+15*per+1n} 1.050
-+ {t0+16*per} 1.050 {t0+16*per+1n} 0.550
-+ {t0+17*per} 0.550 {t0+17*per+1n} 0.875
-+ {t0+18*per} 0.875 {t0+18*per+1n} 1.200
-+ {t0+19*per} 1.200 {t0+19*per+1n} 0.700
-+ {t0+20*per} 0.700 {t0+20*per+1n} 1.025
-+ {t0+21*per} 1.025 {t0+21*per+1n} 0.525
-+ {t0+22*per} 0.525 {t0+22*per+1n} 0.850
-+ {t0+23*per} 0.850 {t0+23*per+1n} 1.175
-+ {t0+24*per} 1.175 {t0+24*per+1n} 0.675
-+ {t0+25*per} 0.675 {t0+25*per+1n} 1.000
-+ {t0+26*per} 1.000 {t0+26*per+1n} 0.500
-+ {t0+27*per} 0.500 {t0+27*per+1n} 0.825
-+ {t0+28*per} 0.825 {t0+28*per+1n} 1.150
-+ {t0+29*per} 1.150 {t0+29*per+1n} 0.650
-+ {t0+30*per} 0.650 {t0+30*per+1n} 0.975
-+ {t0+31*per} 0.975 {t0+31*per+1n} 0.475
-+ {t0+32*per} 0.475 {t0+32*per+1n} 0.800
-+ {t0+33*per} 0.800 {t0+33*per+1n} 1.125
-+ {t0+34*per} 1.125 {t0+34*per+1n} 0.625
-+ {t0+35*per} 0.625 {t0+35*per+1n} 0.950)
++ {t0+3*per+4n} 0.850 {t0+3*per+5n} 0.450
++ {t0+4*per+4n} 0.450 {t0+4*per+5n} 0.775
++ {t0+5*per+4n} 0.775 {t0+5*per+5n} 1.100
++ {t0+6*per+4n} 1.100 {t0+6*per+5n} 0.600
++ {t0+7*per+4n} 0.600 {t0+7*per+5n} 0.925
++ {t0+8*per+4n} 0.925 {t0+8*per+5n} 1.250
++ {t0+9*per+4n} 1.250 {t0+9*per+5n} 0.750
++ {t0+10*per+4n} 0.750 {t0+10*per+5n} 1.075
++ {t0+11*per+4n} 1.075 {t0+11*per+5n} 0.575
++ {t0+12*per+4n} 0.575 {t0+12*per+5n} 0.900
++ {t0+13*per+4n} 0.900 {t0+13*per+5n} 1.225
++ {t0+14*per+4n} 1.225 {t0+14*per+5n} 0.725
++ {t0+15*per+4n} 0.725 {t0+15*per+5n} 1.050
++ {t0+16*per+4n} 1.050 {t0+16*per+5n} 0.550
++ {t0+17*per+4n} 0.550 {t0+17*per+5n} 0.875
++ {t0+18*per+4n} 0.875 {t0+18*per+5n} 1.200
++ {t0+19*per+4n} 1.200 {t0+19*per+5n} 0.700
++ {t0+20*per+4n} 0.700 {t0+20*per+5n} 1.025
++ {t0+21*per+4n} 1.025 {t0+21*per+5n} 0.525
++ {t0+22*per+4n} 0.525 {t0+22*per+5n} 0.850
++ {t0+23*per+4n} 0.850 {t0+23*per+5n} 1.175
++ {t0+24*per+4n} 1.175 {t0+24*per+5n} 0.675
++ {t0+25*per+4n} 0.675 {t0+25*per+5n} 1.000
++ {t0+26*per+4n} 1.000 {t0+26*per+5n} 0.500
++ {t0+27*per+4n} 0.500 {t0+27*per+5n} 0.825
++ {t0+28*per+4n} 0.825 {t0+28*per+5n} 1.150
++ {t0+29*per+4n} 1.150 {t0+29*per+5n} 0.650
++ {t0+30*per+4n} 0.650 {t0+30*per+5n} 0.975
++ {t0+31*per+4n} 0.975 {t0+31*per+5n} 0.475
++ {t0+32*per+4n} 0.475 {t0+32*per+5n} 0.800
++ {t0+33*per+4n} 0.800 {t0+33*per+5n} 1.125
++ {t0+34*per+4n} 1.125 {t0+34*per+5n} 0.625
++ {t0+35*per+4n} 0.625 {t0+35*per+5n} 0.950)
 VINN inn_s 0 pwl(
 + 0 0.85
-+ {t0+3*per} 0.850 {t0+3*per+1n} 1.250
-+ {t0+4*per} 1.250 {t0+4*per+1n} 0.925
-+ {t0+5*per} 0.925 {t0+5*per+1n} 0.600
-+ {t0+6*per} 0.600 {t0+6*per+1n} 1.100
-+ {t0+7*per} 1.100 {t0+7*per+1n} 0.775
-+ {t0+8*per} 0.775 {t0+8*per+1n} 0.450
-+ {t0+9*per} 0.450 {t0+9*per+1n} 0.950
-+ {t0+10*per} 0.950 {t0+10*per+1n} 0.625
-+ {t0+11*per} 0.625 {t0+11*per+1n} 1.125
-+ {t0+12*per} 1.125 {t0+12*per+1n} 0.800
-+ {t0+13*per} 0.800 {t0+13*per+1n} 0.475
-+ {t0+14*per} 0.475 {t0+14*per+1n} 0.975
-+ {t0+15*per} 0.975 {t0+15*per+1n} 0.650
-+ {t0+16*per} 0.650 {t0+16*per+1n} 1.150
-+ {t0+17*per} 1.150 {t0+17*per+1n} 0.825
-+ {t0+18*per} 0.825 {t0+18*per+1n} 0.500
-+ {t0+19*per} 0.500 {t0+19*per+1n} 1.000
-+ {t0+20*per} 1.000 {t0+20*per+1n} 0.675
-+ {t0+21*per} 0.675 {t0+21*per+1n} 1.175
-+ {t0+22*per} 1.175 {t0+22*per+1n} 0.850
-+ {t0+23*per} 0.850 {t0+23*per+1n} 0.525
-+ {t0+24*per} 0.525 {t0+24*per+1n} 1.025
-+ {t0+25*per} 1.025 {t0+25*per+1n} 0.700
-+ {t0+26*per} 0.700 {t0+26*per+1n} 1.200
-+ {t0+27*per} 1.200 {t0+27*per+1n} 0.875
-+ {t0+28*per} 0.875 {t0+28*per+1n} 0.550
-+ {t0+29*per} 0.550 {t0+29*per+1n} 1.050
-+ {t0+30*per} 1.050 {t0+30*per+1n} 0.725
-+ {t0+31*per} 0.725 {t0+31*per+1n} 1.225
-+ {t0+32*per} 1.225 {t0+32*per+1n} 0.900
-+ {t0+33*per} 0.900 {t0+33*per+1n} 0.575
-+ {t0+34*per} 0.575 {t0+34*per+1n} 1.075
-+ {t0+35*per} 1.075 {t0+35*per+1n} 0.750)
++ {t0+3*per+4n} 0.850 {t0+3*per+5n} 1.250
++ {t0+4*per+4n} 1.250 {t0+4*per+5n} 0.925
++ {t0+5*per+4n} 0.925 {t0+5*per+5n} 0.600
++ {t0+6*per+4n} 0.600 {t0+6*per+5n} 1.100
++ {t0+7*per+4n} 1.100 {t0+7*per+5n} 0.775
++ {t0+8*per+4n} 0.775 {t0+8*per+5n} 0.450
++ {t0+9*per+4n} 0.450 {t0+9*per+5n} 0.950
++ {t0+10*per+4n} 0.950 {t0+10*per+5n} 0.625
++ {t0+11*per+4n} 0.625 {t0+11*per+5n} 1.125
++ {t0+12*per+4n} 1.125 {t0+12*per+5n} 0.800
++ {t0+13*per+4n} 0.800 {t0+13*per+5n} 0.475
++ {t0+14*per+4n} 0.475 {t0+14*per+5n} 0.975
++ {t0+15*per+4n} 0.975 {t0+15*per+5n} 0.650
++ {t0+16*per+4n} 0.650 {t0+16*per+5n} 1.150
++ {t0+17*per+4n} 1.150 {t0+17*per+5n} 0.825
++ {t0+18*per+4n} 0.825 {t0+18*per+5n} 0.500
++ {t0+19*per+4n} 0.500 {t0+19*per+5n} 1.000
++ {t0+20*per+4n} 1.000 {t0+20*per+5n} 0.675
++ {t0+21*per+4n} 0.675 {t0+21*per+5n} 1.175
++ {t0+22*per+4n} 1.175 {t0+22*per+5n} 0.850
++ {t0+23*per+4n} 0.850 {t0+23*per+5n} 0.525
++ {t0+24*per+4n} 0.525 {t0+24*per+5n} 1.025
++ {t0+25*per+4n} 1.025 {t0+25*per+5n} 0.700
++ {t0+26*per+4n} 0.700 {t0+26*per+5n} 1.200
++ {t0+27*per+4n} 1.200 {t0+27*per+5n} 0.875
++ {t0+28*per+4n} 0.875 {t0+28*per+5n} 0.550
++ {t0+29*per+4n} 0.550 {t0+29*per+5n} 1.050
++ {t0+30*per+4n} 1.050 {t0+30*per+5n} 0.725
++ {t0+31*per+4n} 0.725 {t0+31*per+5n} 1.225
++ {t0+32*per+4n} 1.225 {t0+32*per+5n} 0.900
++ {t0+33*per+4n} 0.900 {t0+33*per+5n} 0.575
++ {t0+34*per+4n} 0.575 {t0+34*per+5n} 1.075
++ {t0+35*per+4n} 1.075 {t0+35*per+5n} 0.750)
 RINP  inp_s  inp    50
 RINN  inn_s  inn    50
 

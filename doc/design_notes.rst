@@ -183,3 +183,62 @@ The convert bench took 11.9 minutes at ss_hot with the project's relative
 tolerance of 1e-4, over the 10 minute budget. A code is judged to 1 LSB
 (6.25 mV), so the deck sets the simulator's default of 1e-3, which cut the
 run to 5.2 minutes with every code within 0.05 LSB of ideal.
+
+6 Layout
+========
+
+6.1 Residue error on the extracted stage-1 MDAC
+-----------------------------------------------
+
+The first extraction of the drawn stage-1 MDAC that matched its schematic
+gave a residue error of 1.33 % of full scale at tt (residue in
+signoff/mdac_full.toml), against 0.10 % on the schematic. A straight-line fit
+of the 33 errors against Vin and D gave a gain error of 45 mV/V, a DAC step
+28 mV larger than Vref and an offset 15 mV higher at D = 0 than at D = +-1.
+A gain and DAC error of this size is a Cs/Cf error of 3 to 4 %, about 8 fF
+of routing coupling between a summing node and the Cs bottom plates, and the
+offset that follows D points at bottom-plate lines that pass the two
+summing nodes unequally. A later drawing gave 0.25 to 0.66 % over the four
+corners in a whole run of signoff/mdac_full.toml, still above the 0.3 % limit
+at two corners. The residue rows of the drawn block
+stay in signoff/pending until the array's bottom-plate and summing-node
+routes are shielded and equal for Cs and Cf.
+
+7 Mismatch
+==========
+
+7.1 Effective capacitor ratio spread
+------------------------------------
+
+The bench mismatch_mdac takes Cs/Cf from the residue slope at D = 0, with the
+decisions forced by the bench. Thirty samples at tt gave a sigma of 0.27 %
+in stage 1 and 0.34 % in the half stage, four times the plan's 0.07 %. Two
+seeds rerun with only the MIM mismatch on gave 0.067 % and 0.094 %, as the
+kit's matching predicts, and with only the transistor mismatch on the gain
+moved by 0.4 to 0.5 %. The rest of the spread therefore comes from the OTA
+and not from the capacitors. At 5 MS/s the two seeds agreed within 0.01 %,
+which points at settling of the gain-boosted OTA under mismatch, but two
+samples cannot show it. The rows mdac_ratio_mismatch and half_ratio_mismatch
+stay in signoff/pending, and the model will take the measured effective
+spread rather than the capacitor ratio alone.
+
+7.2 Half-stage offset
+---------------------
+
+The half-stage MDAC offset, referred to its input, reached +-13.2 mV at
+3 sigma against the 10 mV line of the redundancy table, from 4.1 mV of
+half-OTA offset sigma. A larger input pair in ota_half, or a share of the
+67 mV margin, would close it. The row half_offset_mismatch stays in
+signoff/pending.
+
+7.3 Run time of the in-place trip points under mismatch
+-------------------------------------------------------
+
+The trip_points bench takes 13.8 minutes a sample, and a shorter search in
+the bench mismatch_trips (six decisions for each stage comparator, four for
+each flash comparator) still takes 7.3 minutes, 236 CPU-minutes for 30
+samples. That does not fit CI, so the run is the make target trip-mismatch
+(long/trip_mismatch.toml). Its last run, on the schematic at tt, gave a worst
+comparator error per sample of 16.5 mV mean and 5.4 mV sigma, 32.7 mV at
+mean plus 3 sigma against the 80 mV budget. The worst single comparator was
+flash F1, at -10.7 mV mean and 8.7 mV sigma.

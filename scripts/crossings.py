@@ -49,23 +49,28 @@ def configuration(crossing):
     return "\n".join(lines)
 
 
+def rows_of(name, bench):
+    """Rows that signoff wrote for one bench at one crossing, None if never run."""
+    values = ROOT / "build" / "signoff" / f"crossing_{name}.sim.{bench}" / "spec" / "values.csv"
+    if not values.exists():
+        return None
+    with open(values) as handle:
+        return [row for row in csv.DictReader(handle)]
+
+
 def run(crossing, bench):
-    """One bench at one crossing; returns the rows that signoff wrote."""
+    """One bench at one crossing; True when it ran and wrote its rows."""
     name = crossing[0]
     log = BUILD / f"{name}.{bench}.log"
     with open(log, "w") as out:
         status = subprocess.run(["signoff", "sim", str(BUILD / f"{name}.toml"), bench,
                                  "--corner", name], cwd=ROOT, stdout=out,
                                 stderr=subprocess.STDOUT).returncode
-    values = ROOT / "build" / "signoff" / f"crossing_{name}.sim.{bench}" / "spec" / "values.csv"
-    rows = []
-    if values.exists():
-        with open(values) as handle:
-            rows = [row for row in csv.DictReader(handle)]
-    if status != 0 or not rows:
-        rows.append({"row": f"{bench} (run)", "where": name, "value": "failed",
-                     "unit": f"see build/crossings/{log.name}"})
-    return rows
+    if status != 0 or not rows_of(name, bench):
+        print(f"crossings: {bench} at {name} failed, see build/crossings/{log.name}",
+              file=sys.stderr)
+        return False
+    return True
 
 
 def table(results, limits):
@@ -87,6 +92,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--workers", type=int, default=6)
     parser.add_argument("--benches", nargs="+", default=BENCHES, choices=BENCHES)
+    parser.add_argument("--crossings", nargs="+", default=[name for name, *_ in CROSSINGS],
+                        choices=[name for name, *_ in CROSSINGS])
     parser.add_argument("--out", default="doc/crossings_table.rst")
     args = parser.parse_args()
 
@@ -94,12 +101,20 @@ def main():
     for crossing in CROSSINGS:
         (BUILD / f"{crossing[0]}.toml").write_text(configuration(crossing))
 
-    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in args.benches]
+    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in args.benches
+            if crossing[0] in args.crossings]
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        done = list(pool.map(lambda job: (job[0][0], run(*job)), jobs))
-    results = {}
-    for name, rows in done:
-        results.setdefault(name, []).extend(rows)
+        passed = list(pool.map(lambda job: run(*job), jobs))
+
+    # the table holds every crossing run so far, from this call or an earlier one
+    results, missing = {}, []
+    for name, *_ in CROSSINGS:
+        for bench in BENCHES:
+            rows = rows_of(name, bench)
+            if rows is None:
+                missing.append(f"{bench} at {name}")
+            else:
+                results.setdefault(name, []).extend(rows)
 
     limits = {}
     for path in (ROOT / "signoff" / "clockpipe.limits.toml", CONFIG):
@@ -108,13 +123,9 @@ def main():
                      f"at most {spec['max']}" if "max" in spec else ""]
             limits[spec["name"]] = " ".join(part for part in bound if part) + f" {spec.get('unit', '')}"
 
-    skipped = [bench for bench in BENCHES if bench not in args.benches]
-    note = f"\nNot run in this table: {', '.join(skipped)}.\n" if skipped else ""
+    note = f"\nNot run yet: {', '.join(missing)}.\n" if missing else ""
     (ROOT / args.out).write_text(table(results, limits) + note)
-    failed = [row for rows in results.values() for row in rows if row["value"] == "failed"]
-    for row in failed:
-        print(f"crossings: {row['row']} at {row['where']} failed, {row['unit']}", file=sys.stderr)
-    return 1 if failed else 0
+    return 0 if all(passed) else 1
 
 
 if __name__ == "__main__":

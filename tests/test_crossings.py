@@ -25,10 +25,10 @@ def test_table_keeps_each_crossing_in_its_column():
     names = [name for name, *_ in crossings.CROSSINGS]
     results = {names[0]: [{"row": "clock_gap", "value": "1.4"}],
                names[-1]: [{"row": "clock_gap", "value": "2.1"},
-                           {"row": "residue (run)", "value": "failed"}]}
+                           {"row": "residue_error", "value": "0.12"}]}
     lines = crossings.table(results, {"clock_gap": "at least 1.5 ns"}).splitlines()
     start = lines.index("   * - clock_gap")
     cells = lines[start + 2:start + 2 + len(names)]
     assert cells[0] == "     - 1.4" and cells[-1] == "     - 2.1"
     assert all(cell == "     - " for cell in cells[1:-1])
-    assert "   * - residue (run)" in lines
+    assert "   * - residue_error" in lines
