@@ -78,6 +78,22 @@ design keeps lvt 12/24 in stage 1 and 6/12 in the half stage and the flash's
 dummy network, with the first early driver. The aperture skew of 0.58 ns at
 ss_cold stays open in signoff/pending.
 
+The suspected cause of the rise, a slower fall of P1E that lets the input
+switches open before the summing node is isolated, did not hold when the
+edges were saved at the switch gates (tt, 10 MS/s, a private copy with the
+24/48 gate). P1E's 10 to 90 % fall went from 45 to 57 ps, its lead over P1
+from 0.421 to 0.410 ns, and the summing switch was cut off within 0.05 ns of
+P1E's mid-fall in both sizes, 0.37 ns before P1's. The added error was zero
+at D = 0 and grew as D (|Vin| - Vref/4) at D = +-1, up to 0.8 mV at full
+scale, and the summing-node common mode in amplification sat 15.7 mV below
+VCMX against 8.7 mV with the 12/24 gate. Decision kickback of the two
+comparators, which cancels at D = 0 and adds at D = +-1, fits these figures
+but is not shown. One attempt to strobe the comparators through a
+quarter-scale replica of the sampling path (a 3/6 gate held on and one MIM
+unit, in stage_full) toggled normally at tt, but at ss_cold the aperture
+bench's operating point failed gmin stepping and both comparators stayed
+in one state. It was not applied, and aperture_skew stays open.
+
 2 Comparator
 ============
 
@@ -121,10 +137,12 @@ underdamped (40 degrees at ss_cold), so the NMOS-side boosters run at 5 uA.
 
 The first ota_loop bench had no flip switch and an idealised next-stage
 load, and put the crossover at 187 MHz at tt against 107 MHz with the real
-network. ota_loop, half_loop and cm_loop now copy the switch devices of
-mdac_full and mdac_half and load the loop with real stage_half and flash
-instances. A change of a switch size in those cells must be copied into the
-three benches.
+network. ota_loop, half_loop and cm_loop then copied the switch devices of
+mdac_full and mdac_half, so a change in those cells escaped the loop rows.
+Each MDAC is now split into its OTA, its CMFB and a network cell with the
+summing nodes and OTA outputs as ports, and the loop benches instantiate
+those three cells with real stage_half and flash loads. ota_loop at tt read
+91.606 dB and 76.117 degrees before and after the split.
 
 4 Bias
 ======
@@ -141,6 +159,21 @@ in seven OTAs, so they slewed at 0.5 V/us. Both diodes are now eight units
 (80 uA), and the cascode and VCMX branches four (20 uA), which adds 0.43 mW.
 In the next convert run at tt every output common mode was within 2 mV of VCM
 from the second cycle after the ramp, and every code within 0.03 LSB.
+
+4.2 Summing-node level following the bias current
+-------------------------------------------------
+
+At ff, 1.9 V, 85 C with high R and C the stage-1 residue error at 20 MS/s
+read 0.48 % of full scale (0.08 % at ff_hot). VCMX came from a replica of the
+input device over a 12 kOhm poly resistor, which carried 40 uA at 20 MS/s
+and set VCMX to 1.37 V. When the input switches opened, the high-side top
+plate rose to 1.90 V, the P1E edge kicked VCMX to 1.72 V, and the
+low-threshold PMOS of the summing-node switch leaked about 0.9 uA. The
+resistor is replaced by a follower matched to the NMOS cascode unit, which
+holds the replica's source at the OTA sink level, so VCMX no longer depends
+on IBIAS times a resistor or on the resistor corner. It adds 10 uA. VCMX at
+20 MS/s is now 1.07 V at tt and 1.04 V at that crossing, where the residue
+error at 20 MS/s fell to 0.048 % (residue, private runs of the schematic).
 
 5 Benches
 =========
@@ -204,6 +237,73 @@ at two corners. The residue rows of the drawn block
 stay in signoff/pending until the array's bottom-plate and summing-node
 routes are shielded and equal for Cs and Cf.
 
+6.2 Shorts and opens met while drawing
+--------------------------------------
+
+Each of these was found by signoff's LVS of the drawn cell and mended in
+layout/mdac_full.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Seen
+     - Cause and fix
+   * - cmfb_full
+     - OUTP and OUTN shorted
+     - The OUTN top-plate line crossed the metal4 of the OUTP capacitor.
+       Both top-plate lines now rise above the capacitors before they turn
+       to their spines.
+   * - mdac_full_network
+     - 15 top plates on XP, dummy bottom plates open
+     - A stray metal4 bridge crossed the gap of the XP line, and the dummy
+       tie's metal3 stopped 0.2 um short of its plate. The bridge is gone
+       and the tie overlaps the plate.
+   * - ota_full
+     - devices with L = 0.065 um, contacts on poly
+     - Both bias rows had 13 strips for 6 gates, so contact strips fell on
+       gates. Each row now has one finger a device, and every segment
+       checks that it has one gate fewer than strips.
+   * - ota_full
+     - Magic LU.3, p-diffusion over 15 um from an n-tap
+     - The 16 um PMOS source row had taps on one side. Rows taller than
+       8 um get a second tap strip.
+   * - mdac_full
+     - AB shorted to VBN
+     - A join extended the CMFB's AB spine into the OTA's column, where the
+       same slot is VBN. Spine extensions now stay within their own block.
+
+6.3 Coupling into the summing nodes and the CMFB
+------------------------------------------------
+
+The first clean drawing gave 1.33 % residue error at tt (section 6.1). Its
+extraction showed 41.6 fF from XP to XN, 14.9 fF from XP to BFP against
+9.7 fF to BSP, and 14.7 fF from XN to OUTP. The spines were reordered so that
+quiet nets run beside XP and XN, trimmed to their reach, and the summing
+switches were given rows of their own, which balanced XP to 9.16 fF on both
+BSP and BFP and brought ss_cold to 0.61 %. SE and SEB then coupled 0.61 and
+0.92 fF into XP against 1.18 and 0.59 fF into XN, about 1.5 fC on Cf, and
+making VCMX the outer track of the summing rows balanced that to 0.001 fF
+(ss_cold 0.23 %). CMC coupled 11.3 fF to OUTN against 2.6 fF to OUTP where its
+spine ran beside OUTN, and moving CMC next to VSS in the OTA and the CMFB
+gave 3.0 and 2.7 fF.
+
+6.4 Input feedthrough at the stage-2 sampling edge
+--------------------------------------------------
+
+After section 6.3 the extracted MDAC read 0.50 % at tt and 0.66 % at ff_hot,
+but the same waveforms read 3 ns before stage 2 sampled gave 0.03 to 0.10 %.
+The residue deck stepped the input at the rise of the bench clock, 1.5 ns
+before P2E fell, and the open 48/120 um input switches couple INP to BSP and
+BFP by about 20 fF each in the drawing, so the full-scale step kicked the
+residue by about 10 mV just as stage 2 took it. The schematic has no such
+coupling. The residue and convert decks now step the input 4 ns after the
+clock rise, after stage 2 has sampled and before phase 1 closes the input
+switches, as the plan's benches intend. A real input near Nyquist slews at
+most 25 mV/ns, forty times slower than the bench's 1 ns step. A VSS shield
+between the input and plate tracks removed the cross-side part (INN to BFP
+from 6.9 to 0.1 fF).
+
 7 Mismatch
 ==========
 
@@ -242,3 +342,30 @@ samples. That does not fit CI, so the run is the make target trip-mismatch
 comparator error per sample of 16.5 mV mean and 5.4 mV sigma, 32.7 mV at
 mean plus 3 sigma against the 80 mV budget. The worst single comparator was
 flash F1, at -10.7 mV mean and 8.7 mV sigma.
+
+8 Clock generator
+=================
+
+8.1 Early-phase lead over the crossings
+---------------------------------------
+
+At ff, 1.9 V, -40 C the shortest gap was 1.46 ns and the early-phase lead
+0.27 ns, below the rows clock_gap (1.5 ns) and clock_lead (0.3 ns). The
+minimum-width L 0.35 lead inverters spread 2.0:1 between that crossing and
+ss at 1.7 V and 85 C, exactly the width of the 0.3 to 0.6 ns window. A poly
+RC delay was tried and spread 2.15 to 2.3:1. The lead pair is now twice the
+minimum width, the first inverter at L 0.42, which spreads about 1.8:1 and
+gives a 1.575 ns gap and a 0.318 ns lead at fast and cold, and a 0.564 ns
+lead at its slowest (ss, 1.7 V, 85 C, low R and C). The fast and cold
+crossing is kept as rows of clock_timing and residue.
+
+8.2 Stage-2 residue at the cold corners (open)
+----------------------------------------------
+
+With the new bias block the stage-2 residue error (half_error_pct) rose at
+ss_cold from 0.208 % with the old clock generator to 0.272 % with the new
+one, and at ff, 1.9 V, -40 C it reads 0.282 %, against 0.19 % before either
+change, although the lead grew. The error is largest at D = +-1 just past a
+threshold, about 3 mV at +-0.3 V, which points at decision timing. The cause
+is not found, and the row half_residue_error_fast_cold holds it at 0.3 %.
+

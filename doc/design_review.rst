@@ -209,3 +209,35 @@ continue those of the plan.
        clock_timing, the three loop benches and the mismatch benches include
        it. clock_timing at tt gave a 2.02 ns gap and a 0.39 ns lead before
        and after.
+   * - R12
+     - The residue error rose two to three times with a 24/48 summing-node
+       switch, and the cause was unexplained; aperture_skew read 0.58 ns at
+       ss_cold and ss_hot against 0.5 ns.
+     - row open
+     - The edges at the switch gates were saved in that variant. They
+       refute a slower P1E fall as the cause (clockpipe design notes,
+       section 1.2). A strobe through a replica of the sampling path was
+       tried once and failed to decide at ss_cold.
+     - aperture at every corner; the row stays in signoff/pending with its
+       attempts recorded.
+   * - R13
+     - At ff, 1.9 V, -40 C the gap was 1.46 ns and the lead 0.27 ns, and the
+       stage-2 residue error rose to 0.19 %.
+     - project rows missed at a crossing
+     - The lead inverters are wider and the first one longer, which spreads
+       1.8:1 over the crossings (section 8.1 of the design notes).
+     - Rows clock_gap_fast_cold, clock_lead_fast_cold,
+       residue_error_fast_cold and half_residue_error_fast_cold hold that
+       crossing (ff_hot at -40 C) in CI. The stage-2 error there is 0.28 %,
+       close to its limit, and its rise is not explained (section 8.2).
+   * - R14
+     - At ff, 1.9 V, 85 C with high R and C the 20 MS/s residue error read
+       0.48 %, because VCMX followed IBIAS through a 12 kOhm resistor and
+       the summing-node switch leaked.
+     - stretch row missed at a crossing
+     - VCMX comes from the input-device replica over a follower at the OTA
+       sink level, independent of IBIAS times a resistor and of the resistor
+       corner (section 4.2 of the design notes).
+     - residue at both rates at the four corners in CI. Private runs of the
+       schematic gave 0.048 % at 20 MS/s at that crossing and 0.085 % at ff,
+       1.7 V, 85 C.

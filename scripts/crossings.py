@@ -73,6 +73,12 @@ def run(crossing, bench):
     return True
 
 
+def shown(item, name):
+    """A value, with the bench parameters that signoff added to the crossing."""
+    extra = item.get("where", name).replace(name, "", 1).strip()
+    return f"{item['value']} ({extra})" if extra else item["value"]
+
+
 def table(results, limits):
     """reStructuredText list table, a line for each row and crossing."""
     out = [".. Written by scripts/crossings.py (make crossings); do not edit.", "",
@@ -84,7 +90,7 @@ def table(results, limits):
         out += [f"   * - {row}", f"     - {limits.get(row, '')}"]
         for name, *_ in CROSSINGS:
             found = [item for item in results.get(name, []) if item["row"] == row]
-            out.append("     - " + ", ".join(item["value"] for item in found))
+            out.append("     - " + ", ".join(shown(item, name) for item in found))
     return "\n".join(out) + "\n"
 
 
@@ -94,6 +100,8 @@ def main():
     parser.add_argument("--benches", nargs="+", default=BENCHES, choices=BENCHES)
     parser.add_argument("--crossings", nargs="+", default=[name for name, *_ in CROSSINGS],
                         choices=[name for name, *_ in CROSSINGS])
+    parser.add_argument("--table-only", action="store_true",
+                        help="write the table from the runs already made")
     parser.add_argument("--out", default="doc/crossings_table.rst")
     args = parser.parse_args()
 
@@ -102,7 +110,7 @@ def main():
         (BUILD / f"{crossing[0]}.toml").write_text(configuration(crossing))
 
     jobs = [(crossing, bench) for crossing in CROSSINGS for bench in args.benches
-            if crossing[0] in args.crossings]
+            if crossing[0] in args.crossings and not args.table_only]
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         passed = list(pool.map(lambda job: run(*job), jobs))
 
@@ -111,7 +119,7 @@ def main():
     for name, *_ in CROSSINGS:
         for bench in BENCHES:
             rows = rows_of(name, bench)
-            if rows is None:
+            if not rows:
                 missing.append(f"{bench} at {name}")
             else:
                 results.setdefault(name, []).extend(rows)

@@ -94,33 +94,47 @@ stage-1 MDAC, and until it is drawn they are judged on the schematic.
 ## 3 Set-up and use
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog's libvvp,
-Icarus Verilog 13, the sky130A kit under PDK_ROOT, Python 3.11 with the
-packages in requirements.txt, and the sign-off command `signoff`, which runs
-every bench at the four corners and judges each figure against the
-specification's limits. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+Icarus Verilog 13, the sky130A kit under PDK_ROOT, Magic, Netgen and KLayout
+for the drawn block's checks, Python 3.11 with the packages in
+requirements.txt (gdstk draws the layout), and the sign-off command
+`signoff`, which runs every bench at the four corners and judges each figure
+against the specification's limits. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending.
 
 Two commands cover normal use, from the repository's root:
 
     make convert    # the whole converter at typical, prints every code
-    make check      # tables, tests, then signoff run on every configuration
+    make check      # tables, tests, layout, then signoff run on every configuration
 
 `make check` is what CI runs (.ci/run installs the Python packages first).
-`make convert` takes 6 to 8 minutes at any corner on one core (7.4 minutes
-at tt, 6.5 at ss_hot, in the run above with all eight cores busy). Other targets
-are `make tables` (gm/ID, fT and inverter delay tables in build/tables), `make rtl` and
-`make test`.
+It runs two configurations: signoff/clockpipe.toml (kind models, every
+converter row, with the drawn stage-1 cells simulated from their extraction)
+and signoff/mdac_full.toml (kind analog, DRC, LVS and extraction of the drawn
+stage-1 MDAC and its residue row). `make convert` takes 6 to 8 minutes at any
+corner on one core with the schematic stage 1. Other targets are listed
+below.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws build/gds/ota_full, cmfb_full, mdac_full_network and mdac_full.gds |
+| `make layout_picture` | doc/mdac_full_layout.png from the drawn mdac_full |
+| `make tables` | gm/ID, fT and inverter delay tables in build/tables |
+| `make rtl`, `make test` | the correction logic for d_cosim, and the tests of the measurements |
+| `make crossings` | the block benches at the six corner crossings, outside CI, into doc/crossings_table.rst |
+| `make trip-mismatch` | in-place trip points with 30 mismatch samples, outside CI (about 236 CPU-minutes) |
 
 ## 4 Repository
 
 | path | contents |
 |---|---|
 | cells/ | one SPICE file a block, sizes explained beside the devices |
-| benches/ | ngspice decks, one a bench of signoff/clockpipe.toml |
+| layout/ | the gdstk script that draws the stage-1 MDAC, and its picture script |
+| benches/ | ngspice decks, one a bench of signoff/clockpipe.toml, and sources.inc, the bench sources |
 | measure/ | Python measurements that the decks' post scripts run |
 | rtl/ | correction logic and its d_cosim wrapper |
-| scripts/ | gm/ID and delay table generators |
-| signoff/ | configuration, the copy of the locked limits, pending list |
+| scripts/ | gm/ID and delay table generators, the crossings run |
+| signoff/ | configurations, the copies of the locked limits, pending list |
+| long/ | the configuration of the trip-point mismatch run, outside CI |
 | tests/ | tests of the measurements, planted faults under tests/faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, crossing table, layout picture |
