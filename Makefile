@@ -24,8 +24,18 @@ test: rtl
 # every configuration in signoff/, limits files excepted
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, because the
+# extracted residue runs of both would otherwise follow one another.
 signoff: rtl layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config > build/logs/$$name.log"; \
+	    signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; cat build/logs/$${entry#*:}.log; \
+	done; exit $$status
 
 check: tables test signoff
 

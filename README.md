@@ -55,23 +55,50 @@ after each settles, and forms DOUT = sum of b_k 2^(7-k) over k = 1..6, plus f.
 
 ## 2 Results
 
-The figures below come from the schematic with estimated wire loads, not from
-a drawn layout. Each names the run that made it. Section 3 tells how to repeat
-them.
+The stage-1 MDAC is drawn (layout/mdac_full.py, picture in
+doc/mdac_full_layout.png). Its OTA, its CMFB and its network of capacitors,
+switches and decode are drawn leaves, and mdac_full joins them. The drawn
+block is clean in KLayout and Magic DRC and matches its schematic in netgen
+LVS (113 devices, 25 ports, 45,916 um2, 3.23 pF of extracted wiring), in the
+last whole run of `signoff run signoff/mdac_full.toml`, which also caught the
+planted layout fault. Every bench of signoff/clockpipe.toml simulates the
+extracted stage-1 cells.
 
-The table gives each figure at the four corners (tt: 1.8 V, 25 C; ss_cold:
-1.7 V, -40 C; ss_hot: 1.7 V, 85 C; ff_hot: 1.9 V, 85 C). Every value comes
-from one `signoff run signoff/clockpipe.toml` of the committed design and is
-from the schematic. The bench named in the second column made it.
+The first table gives the figures of the run of `.ci/run` on a clean clone
+of this design (corners tt: 1.8 V, 25 C; ss_cold: 1.7 V, -40 C; ss_hot:
+1.7 V, 85 C; ff_hot: 1.9 V, 85 C). That run shared the machine with other
+simulations, and its tt and ss_hot residue runs at 10 MS/s ran out of the
+30 minute limit, which is now 60 minutes, so those two cells are empty. A
+figure marked x comes from the extracted stage-1 cells, s from the
+schematic.
 
 | figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| stage-1 residue error, 10 MS/s (% FS) | residue | <= 0.3 | 0.103 | 0.117 | 0.071 | 0.106 |
-| stage-1 residue error, 20 MS/s (% FS, stretch) | residue | <= 0.3 | 0.074 | 0.201 | 0.131 | 0.081 |
-| OTA DC gain over +-0.4 V per side (dB) | ota_loop | >= 63 | 91.6 | 86.1 | 77.9 | 90.7 |
-| stage-1 loop phase margin (degrees) | ota_loop | >= 60 | 76.1 | 76.0 | 78.0 | 75.9 |
-| half-stage loop phase margin (degrees) | half_loop | >= 60 | 78.6 | 79.6 | 80.7 | 78.4 |
-| common-mode loop phase margin (degrees) | cm_loop | >= 45 | 91.9 | 91.9 | 92.7 | 92.1 |
+| stage-1 residue error, 10 MS/s (% FS), x | residue | <= 0.3 | | 0.137 | | 0.112 |
+| stage-1 residue error, 20 MS/s (% FS, stretch), x | residue | <= 0.3 | 0.070 | 0.122 | 0.203 | 0.090 |
+| OTA DC gain over +-0.4 V per side (dB), x | ota_loop | >= 63 | 91.5 | 85.9 | 77.8 | 90.7 |
+| stage-1 loop phase margin (degrees), x | ota_loop | >= 60 | 73.0 | 72.3 | 74.1 | 73.1 |
+| half-stage loop phase margin (degrees), s | half_loop | >= 60 | 78.6 | 80.3 | 80.7 | 78.4 |
+| common-mode loop phase margin (degrees), x and s | cm_loop | >= 45 | 94.4 | 95.4 | 95.3 | 93.8 |
+
+The mismatch rows ran at tt with 30 fixed-seed samples on the schematic,
+before the bias and clock repairs (`signoff sim signoff/clockpipe.toml
+mismatch_mdac --samples 30`, and the trip-point run of `make trip-mismatch`).
+
+| figure | limit | result |
+|---|---|---|
+| stage-1 effective Cs/Cf sigma (%) | <= 0.13 | 0.27, unmet |
+| half-stage effective Cs/Cf sigma (%) | <= 0.26 | 0.34, unmet |
+| stage-1 MDAC offset at its input, mean +-3 sigma (mV) | +-10 | -8.6 to +9.3 |
+| half-stage MDAC offset at its input, mean +-3 sigma (mV) | +-10 | -11.3 to +13.2, unmet |
+| worst in-place trip-point error, mean + 3 sigma (mV), outside CI | <= 80 | 32.7 |
+
+The figures below come from the whole `signoff run signoff/clockpipe.toml`
+of the first cut, on the schematic, before the stage-1 cells were drawn and
+before the bias and clock repairs. They were not repeated in the run above.
+
+| figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
 | start-up from a supply ramp (cycles) | startup | <= 20 | 2 | 2 | 2 | 2 |
 | comparator offset sigma, 30 samples (mV) | comparator_offset | <= 20 | 6.45 | | | |
 | largest code error, 16 inputs (LSB) | convert | <= 1 | 0.059 | 0.056 | 0.050 | 0.012 |
@@ -84,12 +111,17 @@ from the schematic. The bench named in the second column made it.
 | shortest non-overlap gap (ns) | clock_timing | 1.5 to 3 | 2.02 | 2.56 | 2.72 | 1.71 |
 | early-phase lead (ns) | clock_timing | 0.3 to 0.6 | 0.39 | 0.44 | 0.53 | 0.34 |
 
-The aperture skew misses its 0.5 ns budget at ss_cold and ss_hot and stands
-in signoff/pending, with the sizes tried in the design notes (section 1.2). The model
-rows (DNL, INL, SNDR, SFDR and the model's match to the extracted residue),
-the logic rows and the drawn stage-1 MDAC are not built yet and are listed
-there too. The residue, gain and margin rows are specified on the extracted
-stage-1 MDAC, and until it is drawn they are judged on the schematic.
+The aperture skew missed its 0.5 ns budget there (0.58 ns at
+ss_cold and ss_hot) and stands in signoff/pending, with the three mismatch
+rows above. The clock timing at the corner crossings, and the rows of the
+fast and cold crossing, are in doc/crossings_table.rst and doc/design_notes.rst
+(section 8.1). The model rows (DNL, INL, SNDR, SFDR and the model's match to
+the extracted residue) and the logic rows are not built yet and are listed in
+signoff/pending.
+
+The extracted residue runs are the longest of CI, about 20 CPU-minutes each,
+and the trip-point and aperture runs take 14 and 20 minutes a corner. CI
+takes more than the planned 30 minutes on 8 cores.
 
 ## 3 Set-up and use
 
