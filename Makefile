@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all tables test check signoff convert crossings trip-mismatch clean
+.PHONY: all tables test check signoff convert crossings mismatch clean
 all: tables rtl
 
 include mk/rtl.mk
@@ -67,6 +67,7 @@ clean:
 crossings:
 	$(PYTHON) scripts/crossings.py
 
-# in-place trip points with 30 mismatch samples, outside CI (about 236 CPU-minutes)
-trip-mismatch:
-	signoff sim long/trip_mismatch.toml mismatch_trips --corner tt --samples 30
+# fixed-seed mismatch runs, outside CI (about 290 CPU-minutes)
+mismatch:
+	signoff sim long/mismatch.toml mismatch_mdac --corner tt --samples 30
+	signoff sim long/mismatch.toml mismatch_trips --corner tt --samples 30

@@ -320,7 +320,7 @@ moved by 0.4 to 0.5 %. The rest of the spread therefore comes from the OTA
 and not from the capacitors. At 5 MS/s the two seeds agreed within 0.01 %,
 which points at settling of the gain-boosted OTA under mismatch, but two
 samples cannot show it. The rows mdac_ratio_mismatch and half_ratio_mismatch
-stay in signoff/pending, and the model will take the measured effective
+are listed in signoff/pending, and the model will take the measured effective
 spread rather than the capacitor ratio alone.
 
 7.2 Half-stage offset
@@ -329,7 +329,7 @@ spread rather than the capacitor ratio alone.
 The half-stage MDAC offset, referred to its input, reached +-13.2 mV at
 3 sigma against the 10 mV line of the redundancy table, from 4.1 mV of
 half-OTA offset sigma. A larger input pair in ota_half, or a share of the
-67 mV margin, would close it. The row half_offset_mismatch stays in
+67 mV margin, would close it. The row half_offset_mismatch is listed in
 signoff/pending.
 
 7.3 Run time of the in-place trip points under mismatch
@@ -338,8 +338,9 @@ signoff/pending.
 The trip_points bench takes 13.8 minutes a sample, and a shorter search in
 the bench mismatch_trips (six decisions for each stage comparator, four for
 each flash comparator) still takes 7.3 minutes, 236 CPU-minutes for 30
-samples. That does not fit CI, so the run is the make target trip-mismatch
-(long/trip_mismatch.toml). Its last run, on the schematic at tt, gave a worst
+samples. That does not fit CI, so the run is the make target mismatch
+(long/mismatch.toml), together with the MDAC run, whose samples cost three
+times as much once stage 1 is extracted. Its last run, on the schematic at tt, gave a worst
 comparator error per sample of 16.5 mV mean and 5.4 mV sigma, 32.7 mV at
 mean plus 3 sigma against the 80 mV budget. The worst single comparator was
 flash F1, at -10.7 mV mean and 8.7 mV sigma.

@@ -83,7 +83,10 @@ schematic.
 
 The mismatch rows ran at tt with 30 fixed-seed samples on the schematic,
 before the bias and clock repairs (`signoff sim signoff/clockpipe.toml
-mismatch_mdac --samples 30`, and the trip-point run of `make trip-mismatch`).
+mismatch_mdac --samples 30`, and the trip-point run now in `make mismatch`).
+With stage 1 extracted the MDAC run costs about three times its schematic
+CPU time, so both runs now stand outside CI in long/mismatch.toml, and their
+three unmet rows are listed in signoff/pending under keys of their own.
 
 | figure | limit | result |
 |---|---|---|
@@ -112,8 +115,7 @@ before the bias and clock repairs. They were not repeated in the run above.
 | early-phase lead (ns) | clock_timing | 0.3 to 0.6 | 0.39 | 0.44 | 0.53 | 0.34 |
 
 The aperture skew missed its 0.5 ns budget there (0.58 ns at
-ss_cold and ss_hot) and stands in signoff/pending, with the three mismatch
-rows above. The clock timing at the corner crossings, and the rows of the
+ss_cold and ss_hot) and stands in signoff/pending. The clock timing at the corner crossings, and the rows of the
 fast and cold crossing, are in doc/crossings_table.rst and doc/design_notes.rst
 (section 8.1). The model rows (DNL, INL, SNDR, SFDR and the model's match to
 the extracted residue) and the logic rows are not built yet and are listed in
@@ -154,7 +156,7 @@ below.
 | `make tables` | gm/ID, fT and inverter delay tables in build/tables |
 | `make rtl`, `make test` | the correction logic for d_cosim, and the tests of the measurements |
 | `make crossings` | the block benches at the six corner crossings, outside CI, into doc/crossings_table.rst |
-| `make trip-mismatch` | in-place trip points with 30 mismatch samples, outside CI (about 236 CPU-minutes) |
+| `make mismatch` | the MDAC ratio and offset and the in-place trip points with 30 mismatch samples, outside CI (about 290 CPU-minutes) |
 
 ## 4 Repository
 
@@ -167,6 +169,6 @@ below.
 | rtl/ | correction logic and its d_cosim wrapper |
 | scripts/ | gm/ID and delay table generators, the crossings run |
 | signoff/ | configurations, the copies of the locked limits, pending list |
-| long/ | the configuration of the trip-point mismatch run, outside CI |
+| long/ | the configuration of the mismatch runs, outside CI |
 | tests/ | tests of the measurements, planted faults under tests/faults |
 | doc/ | design review table, design notes, crossing table, layout picture |
