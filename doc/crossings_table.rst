@@ -1,5 +1,13 @@
 .. Written by scripts/crossings.py (make crossings); do not edit.
 
+=========================
+clockpipe crossing table
+=========================
+
+Each cell holds the row figures of the last run of its bench at that crossing,
+from signoff sim on a configuration made for the crossing. A run made before a
+later change of the design is not marked as such.
+
 .. list-table::
    :header-rows: 1
 

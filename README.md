@@ -116,7 +116,7 @@ before the bias and clock repairs. They were not repeated in the run above.
 
 The aperture skew missed its 0.5 ns budget there (0.58 ns at
 ss_cold and ss_hot) and stands in signoff/pending. The clock timing at the corner crossings, and the rows of the
-fast and cold crossing, are in doc/crossings_table.rst and doc/design_notes.rst
+fast and cold crossing, are in the crossing table (doc/) and the design notes
 (section 8.1). The model rows (DNL, INL, SNDR, SFDR and the model's match to
 the extracted residue) and the logic rows are not built yet and are listed in
 signoff/pending.
