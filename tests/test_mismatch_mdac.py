@@ -7,6 +7,7 @@ import pytest
 from measure import mismatch_mdac
 from measure.mismatch_mdac import chosen, held_points, inside, line, offset_mv, ratio_pct
 from measure.waveform import MeasureError
+from printed import printed_figures
 
 PERIOD = 100e-9
 STEP = 0.5e-9
@@ -41,17 +42,7 @@ def pipeline(ratio=1.0, offset=0.0, half_ratio=1.0, half_offset=0.0, inputs=INPU
 
 
 def figures(table, monkeypatch, capsys, tmp_path):
-    names = list(table)
-    rows = np.column_stack([table[name] for name in names])
-    np.savetxt(tmp_path / "mismatch_mdac.txt", rows, header=" ".join(names), comments="")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    mismatch_mdac.main(["--skip", "2"])
-    printed = {}
-    for text in capsys.readouterr().out.splitlines():
-        if " = " in text:
-            name, value = text.split(" = ")
-            printed[name] = float(value)
-    return printed
+    return printed_figures(mismatch_mdac, "mismatch_mdac.txt", table, ["--skip", "2"], monkeypatch, capsys, tmp_path)
 
 
 # ------------------------------------------------------------------ figures

@@ -8,21 +8,12 @@ from measure import mismatch_trips
 from measure.mismatch_trips import figure_name, signed_errors, worst
 from measure.trip_points import Trip
 from measure.waveform import MeasureError
+from printed import printed_figures
 from test_trip_points import NOMINAL, known_run
 
 
 def run_main(table, monkeypatch, capsys, tmp_path):
-    names = list(table)
-    rows = np.column_stack([table[name] for name in names])
-    np.savetxt(tmp_path / "mismatch_trips.txt", rows, header=" ".join(names), comments="")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    mismatch_trips.main(["--skip", "2", "--tests", "15"])
-    printed = {}
-    for text in capsys.readouterr().out.splitlines():
-        if " = " in text:
-            name, value = text.split(" = ")
-            printed[name] = float(value)
-    return printed
+    return printed_figures(mismatch_trips, "mismatch_trips.txt", table, ["--skip", "2", "--tests", "15"], monkeypatch, capsys, tmp_path)
 
 
 # ------------------------------------------------------------------ figures
