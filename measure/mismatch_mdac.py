@@ -15,6 +15,7 @@ import sys
 
 import numpy as np
 
+from .residue import stage_waves
 from .waveform import MeasureError, crossings, logic_level, read_table, run_folder, sample
 
 REGION = 0.2
@@ -76,12 +77,8 @@ def offset_mv(slope, intercept):
 
 # ------------------------------------------------------------------ main
 def stage(table, name, inputs, outputs, input_strobe, output_strobe, first, count):
-    level = logic_level(table)
-    time = table["time"]
-    vin = table[inputs[0]] - table[inputs[1]]
-    vout = table[outputs[0]] - table[outputs[1]]
-    input_edges = crossings(time, table[input_strobe], level, "fall")
-    output_edges = crossings(time, table[output_strobe], level, "fall")
+    _, time, vin, vout, input_edges, output_edges = stage_waves(
+        table, inputs, outputs, input_strobe, output_strobe)
     points = chosen(held_points(time, vin, vout, input_edges, output_edges), first, count)
     for start, held, out in points:
         print(f"{name} at {start * 1e9:8.2f} ns: Vin {held:+.6f} V, residue {out:+.6f} V")

@@ -54,14 +54,21 @@ def error_pct(points, full_scale=FULL_SCALE):
     return 100 * max(abs(point[4]) for point in points) / full_scale
 
 
-def stage(table, name, inputs, outputs, high, low, input_strobe, output_strobe, expect, skip=None, first=None):
-    """Judged points of one stage, from the input edge numbered skip or from the instant first."""
+def stage_waves(table, inputs, outputs, input_strobe, output_strobe):
+    """Logic level, time, differential input and output, and the falls of both strobes."""
     level = logic_level(table)
     time = table["time"]
     vin = table[inputs[0]] - table[inputs[1]]
     vout = table[outputs[0]] - table[outputs[1]]
     input_edges = crossings(time, table[input_strobe], level, "fall")
     output_edges = crossings(time, table[output_strobe], level, "fall")
+    return level, time, vin, vout, input_edges, output_edges
+
+
+def stage(table, name, inputs, outputs, high, low, input_strobe, output_strobe, expect, skip=None, first=None):
+    """Judged points of one stage, from the input edge numbered skip or from the instant first."""
+    level, time, vin, vout, input_edges, output_edges = stage_waves(
+        table, inputs, outputs, input_strobe, output_strobe)
     if first is None:
         if len(input_edges) <= skip:
             raise MeasureError(f"{len(input_edges)} sampling edges, fewer than the {skip} of the lead-in")
