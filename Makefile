@@ -26,7 +26,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, each into its own log, because the
 # extracted residue runs of both would otherwise follow one another.
-signoff: rtl layout
+signoff: rtl extract
 	@mkdir -p build/logs
 	@pids=""; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -42,15 +42,29 @@ check: tables test signoff
 # whole converter at typical, codes printed
 CONVERT_RUN := build/signoff/clockpipe.sim.convert/spec/convert/tt
 
-convert: rtl
+convert: rtl extract
 	signoff sim signoff/clockpipe.toml convert --corner tt
 	cat $(CONVERT_RUN)/post.log
 
 # stage-1 MDAC drawing, its four GDS files and a picture of the whole
 LAYOUT_GDS := $(addprefix build/gds/,ota_full.gds cmfb_full.gds mdac_full_network.gds mdac_full.gds)
 
-.PHONY: layout layout_picture
+.PHONY: layout layout_picture extract
 layout: $(LAYOUT_GDS)
+
+# Magic's extraction of the drawn cells (signoff extract), with the parallel
+# fingers of each transistor joined as one instance: the netlists that the
+# benches simulate
+MERGED := $(addprefix build/merged/,ota_full.spice cmfb_full.spice mdac_full_network.spice mdac_full.spice)
+
+extract: $(MERGED)
+
+$(MERGED) &: $(LAYOUT_GDS) layout/extract.toml scripts/merge_fingers.py
+	signoff extract layout/extract.toml
+	@mkdir -p build/merged
+	for cell in $(basename $(notdir $(MERGED))); do \
+	    $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 $(LAYOUT_GDS) &: layout/mdac_full.py
 	$(PYTHON) layout/mdac_full.py build/gds

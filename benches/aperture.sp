@@ -99,6 +99,9 @@ CWCX   vcmx  0 30f
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that steps of less than 10 fs near a clock edge keep
+* distinct times in the table
+set numdgt=12
 save v(vdd) v(inp_s) v(inn_s) v(o1p) v(o1n) v(h1) v(l1) v(p1e) v(p2e)
 
 * ------------------------------------------------------------------ search plan

@@ -111,6 +111,9 @@ CCD clkd 0 20f
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that steps of less than 10 fs near a clock edge keep
+* distinct times in the table
+set numdgt=12
 save v(vdd) v(inp) v(inn) v(clkd) v(xadc.p1e) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + v(h1) v(h2) v(h3) v(h4) v(h5) v(h6) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(f1) v(f2) v(f3)
 + v(xadc.o1p) v(xadc.o1n) v(xadc.o2p) v(xadc.o2n) v(xadc.o3p) v(xadc.o3n)

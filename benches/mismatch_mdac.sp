@@ -76,6 +76,9 @@ CWP2EB p2eb  0 30f
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that steps of less than 10 fs near a clock edge keep
+* distinct times in the table
+set numdgt=12
 save v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(p1e) v(p2e)
 run
 wrdata mismatch_mdac.txt v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(p1e) v(p2e)

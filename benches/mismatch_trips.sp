@@ -98,6 +98,9 @@ CWCX   vcmx  0 30f
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that steps of less than 10 fs near a clock edge keep
+* distinct times in the table
+set numdgt=12
 save v(vdd) v(in1p) v(in1n) v(in2p) v(in2n) v(in3p) v(in3n) v(p1e) v(p2e)
 + v(h1) v(l1) v(h2) v(l2) v(f1) v(f2) v(f3)
 

@@ -119,6 +119,9 @@ CWP2B p2b 0 30f
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that steps of less than 10 fs near a clock edge keep
+* distinct times in the table
+set numdgt=12
 save v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(h1) v(l1) v(h2) v(l2) v(p1e) v(p2e)
 run
 wrdata residue.txt v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(h1) v(l1) v(h2) v(l2) v(p1e) v(p2e)

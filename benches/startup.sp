@@ -50,12 +50,18 @@ CWP2B p2b 0 30f
 
 * ------------------------------------------------------------------ run
 
-.tran 0.1n {t0+25.3*per}
+* 0.5 ns, as the residue deck: at tt a 0.1 ns step gave the same settle
+* cycles, with common modes within 0.1 mV and residue errors within 0.06 mV
+* (clockpipe design notes, section 9.1), in four times the run time.
+.tran 0.5n {t0+25.3*per}
 
 .control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+* twelve digits, so that steps of less than 10 fs near a clock edge keep
+* distinct times in the table
+set numdgt=12
 save v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(h1) v(l1) v(p1e) v(p2e)
 run
 wrdata startup.txt v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(h1) v(l1) v(p1e) v(p2e)

@@ -17,10 +17,13 @@ VA3  a3   0  0.85
 VB3  b3   0  0.851
 XHLF a3 b3 vdd 0 vdd 0 mdac_half_tg_small
 
-* The gates are private subcircuits of the MDAC files, which signoff supplies
-* only for a deck that instantiates the MDACs, so one idle MDAC of each size
-* sits here with every pin grounded.
-XFULL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mdac_full
+* The gates are private subcircuits of the MDAC network files. The stage-1
+* network is drawn, and its extraction is flat, so its schematic file is
+* read here for the gate definitions alone (the row judges device sizes;
+* the extraction adds no wire resistance). The half stage is not drawn, and
+* signoff supplies its files for a deck that instantiates it, so one idle
+* half-stage MDAC sits here with every pin grounded.
+.include $ROOT/cells/mdac_full_network.spice
 XHALF 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mdac_half
 
 .control

@@ -371,3 +371,44 @@ change, although the lead grew. The error is largest at D = +-1 just past a
 threshold, about 3 mV at +-0.3 V, which points at decision timing. The cause
 is not found, and the row half_residue_error_fast_cold holds it at 0.3 %.
 
+
+9 Run time
+==========
+
+9.1 Extracted benches too slow for CI
+-------------------------------------
+
+The first whole `.ci/run` on a clean clone with stage 1 extracted took
+7141 s on 8 cores, against about 30 minutes wanted. One extracted residue
+run (36 cycles) took about 19 CPU-minutes at tt, against about 10 on the
+schematic: Magic writes each gate finger as its own transistor, 358 in the
+stage-1 MDAC where the schematic has about 90 instances with m = N, and
+ngspice ran its default sparse solver.
+
+Fix: the netlist that the benches simulate is Magic's extraction with the
+fingers of each transistor that share all four nodes, width and length
+joined as one instance with m = N and their diffusion areas averaged
+(scripts/merge_fingers.py, `make extract`): 386 instances become 138 in
+mdac_full, every one of the 3.23 pF of wire capacitance kept, and LVS still
+matches. ngspice is told to use KLU (`.option klu`). At tt the three residue
+runs (10 MS/s, 20 MS/s, -40 C) took 7.2 minutes side by side against 20.2
+before, one CPU each, and read 0.0930, 0.0707 and 0.1697 % against 0.0955,
+0.0697 and 0.1704 % (signoff sim residue at tt, before and after). A looser
+reltol (3e-4) moved the figure by 0.017 % and 1e-3 by 4 %, so reltol stays
+at 1e-4.
+
+The start-up deck ran with a 0.1 ns step limit, 25,000 steps at least for
+25 cycles. At tt a 0.5 ns limit, as in the residue deck, gave the same
+settle cycles (2 and 2), common-mode offsets within 0.1 mV and residue
+errors within 0.06 mV of the 0.1 ns run, in about a quarter of its
+8.2 minutes, so the deck now steps at 0.5 ns.
+
+9.2 Repeated time stamps in the transient tables
+------------------------------------------------
+
+In the first whole run with KLU, the residue deck at ff_hot wrote three rows
+at 1675.50000 ns in both configurations, and the measurement refused the
+table ("time does not increase"). ngspice had taken steps of less than
+10 fs at a clock edge, and wrdata prints eight decimals by default. Every
+transient deck now sets numdgt to 12, so such steps keep distinct times;
+the reader still refuses a table whose time does not increase.

@@ -37,12 +37,33 @@ BENCHES = ["ota_loop", "half_loop", "cm_loop", "comparator_offset", "clock_timin
            "switches", "residue", "startup", "trip_points", "aperture"]
 
 
+def without_pinned_rows(lines):
+    """The configuration's lines without its [[spec]] blocks that pin a
+    condition with `at` (the fast and cold rows): at a crossing they would
+    run their bench once more with the crossing's own temperature replaced."""
+    out, block = [], []
+    for line in lines + ["[[end]]"]:
+        if line.startswith("["):
+            pinned = block and block[0].strip() == "[[spec]]" and \
+                any(text.split("=")[0].strip() == "at" for text in block)
+            if not pinned:
+                out += block
+            block = []
+        block.append(line)
+    return out
+
+
 def configuration(crossing):
     """Configuration text for one crossing."""
     name, process, vdd, temp, passives = crossing
-    lines = CONFIG.read_text().splitlines()
+    lines = without_pinned_rows(CONFIG.read_text().splitlines())
     include = next(index for index, line in enumerate(lines) if line.startswith("include"))
     lines.insert(include + 1, f'name = "crossing_{name}"')
+    # the stage-2 residue of the residue run, which only the fast and cold
+    # row judges in the converter's configuration
+    lines += ["", "[[spec]]", 'name   = "half_residue_error"', 'figure = "residue.half_error_pct"',
+              "max    = 0.3", 'unit   = "% of full scale"', 'cell   = "mdac_half"',
+              'about  = "stage-2 residue error at 10 MS/s with a half-stage load, at the crossing"']
     lines += ["", "[[corner]]", f'name    = "{name}"', f'process = "{process}"',
               f"vdd     = {vdd}", f"temp    = {temp}", f'res     = "{passives}"',
               f'cap     = "{passives}"', ""]

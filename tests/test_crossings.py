@@ -21,6 +21,15 @@ def test_configuration_adds_one_corner_and_a_name():
         [bench["name"] for bench in tomllib.loads(crossings.CONFIG.read_text())["bench"]]
 
 
+def test_configuration_drops_only_the_rows_that_pin_a_condition():
+    parsed = tomllib.loads(crossings.configuration(("ff_cold", "ff", 1.9, -40, "low")))
+    original = tomllib.loads(crossings.CONFIG.read_text())
+    kept = [spec["name"] for spec in parsed["spec"]]
+    assert kept == [spec["name"] for spec in original["spec"] if "at" not in spec] + ["half_residue_error"]
+    assert len(kept) < len(original["spec"])
+    assert "residue_error_fast_cold" not in kept and "clock_gap" in kept
+
+
 def test_table_keeps_each_crossing_in_its_column():
     names = [name for name, *_ in crossings.CROSSINGS]
     results = {names[0]: [{"row": "clock_gap", "value": "1.4"}],
