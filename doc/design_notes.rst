@@ -371,6 +371,24 @@ change, although the lead grew. The error is largest at D = +-1 just past a
 threshold, about 3 mV at +-0.3 V, which points at decision timing. The cause
 is not found, and the row half_residue_error_fast_cold holds it at 0.3 %.
 
+With stage 1 extracted the row reads 0.191 % (whole run of 2026-12-23), and
+at tt with the temperature at -40 C the stage-2 error is 0.249 % against
+0.109 % at 25 C (signoff sim residue at tt). A read of those two tables,
+with the stage-1 output taken 3, 1 and 0.3 ns before the fall of P2E
+instead of at its midpoint, showed two parts. Before the edge the stage-2
+error grows with its input, +1.72 mV at +0.2 V at 25 C and +2.96 mV at
+-40 C, with a smaller opposite step with D, a transfer too steep by about
+0.4 % and 0.7 %. At the midpoint of the edge the stage-1 output has already
+moved by about 0.35 % of its value, which the measurement, reading the
+input at that midpoint, counts as stage-2 error. Read 3 ns before the edge,
+the worst stage-2 error is 3.5 mV (0.22 %) at 25 C and 4.3 mV (0.27 %) at
+-40 C, at the ends of the range, against 1.75 and 4.0 mV read at the
+midpoint, just past a threshold. Which instant the next stage really
+samples lies between the two and was not found. A slope that steepens in the cold points at
+charge that depends on the signal and on threshold voltage, such as the
+summing-node switch of stage 2 turning off while its input switches are
+still closed; this was not run apart, and the cause stays open.
+
 
 9 Run time
 ==========

@@ -219,7 +219,8 @@ continue those of the plan.
        section 1.2). A strobe through a replica of the sampling path was
        tried once and failed to decide at ss_cold.
      - aperture at every corner; the row stays in signoff/pending with its
-       attempts recorded.
+       attempts recorded. With stage 1 extracted it read 0.713 ns at
+       ss_cold and 0.649 ns at ss_hot in the whole run of 2026-12-23.
    * - R13
      - At ff, 1.9 V, -40 C the gap was 1.46 ns and the lead 0.27 ns, and the
        stage-2 residue error rose to 0.19 %.
@@ -228,8 +229,10 @@ continue those of the plan.
        1.8:1 over the crossings (section 8.1 of the design notes).
      - Rows clock_gap_fast_cold, clock_lead_fast_cold,
        residue_error_fast_cold and half_residue_error_fast_cold hold that
-       crossing (ff_hot at -40 C) in CI. The stage-2 error there is 0.28 %,
-       close to its limit, and its rise is not explained (section 8.2).
+       crossing (ff_hot at -40 C) in CI. The stage-2 error there read
+       0.28 % on the schematic and 0.191 % with stage 1 extracted (whole run
+       of 2026-12-23); its rise at the cold corners is not explained
+       (section 8.2).
    * - R14
      - At ff, 1.9 V, 85 C with high R and C the 20 MS/s residue error read
        0.48 %, because VCMX followed IBIAS through a 12 kOhm resistor and

@@ -57,73 +57,80 @@ after each settles, and forms DOUT = sum of b_k 2^(7-k) over k = 1..6, plus f.
 
 The stage-1 MDAC is drawn (layout/mdac_full.py, picture in
 doc/mdac_full_layout.png). Its OTA, its CMFB and its network of capacitors,
-switches and decode are drawn leaves, and mdac_full joins them. The drawn
-block is clean in KLayout and Magic DRC and matches its schematic in netgen
-LVS (113 devices, 25 ports, 45,916 um2, 3.23 pF of extracted wiring), in the
-last whole run of `signoff run signoff/mdac_full.toml`, which also caught the
-planted layout fault. Every bench of signoff/clockpipe.toml simulates the
-extracted stage-1 cells.
+switches and decode are drawn leaves, and mdac_full joins them. In the whole
+run below the drawn block was clean in KLayout and Magic DRC and matched its
+schematic in netgen LVS (113 devices, 25 ports, 45,916 um2, 3.23 pF of
+extracted wiring), and the planted layout fault was caught by LVS. Every
+bench simulates the extracted stage-1 cells: Magic's extraction, with the
+parallel fingers of each transistor joined as one instance
+(scripts/merge_fingers.py) and every wire capacitance kept. A figure marked
+x comes from a bench with the extracted stage-1 cells, s from the schematic
+alone.
 
-The first table gives the figures of the run of `.ci/run` on a clean clone
-of this design (corners tt: 1.8 V, 25 C; ss_cold: 1.7 V, -40 C; ss_hot:
-1.7 V, 85 C; ff_hot: 1.9 V, 85 C). That run shared the machine with other
-simulations, and its tt and ss_hot residue runs at 10 MS/s ran out of the
-30 minute limit, which is now 60 minutes, so those two cells are empty. A
-figure marked x comes from the extracted stage-1 cells, s from the
-schematic.
+The table gives the figures of one whole `make signoff` on this tree
+(2026-12-23, both configurations side by side, corners tt: 1.8 V, 25 C;
+ss_cold: 1.7 V, -40 C; ss_hot: 1.7 V, 85 C; ff_hot: 1.9 V, 85 C). Two
+benches of that run gave no figure and were mended after it: the residue
+table at ff_hot held a repeated time stamp (design notes 9.2), and the
+switch bench missed the gate definitions of the drawn network. Their
+figures (marked r) come from `signoff sim signoff/clockpipe.toml residue
+--corner ff_hot` and `signoff sim signoff/clockpipe.toml switches --corner
+tt` after the fix; the stage-1 residue of signoff/mdac_full.toml is the same
+deck on the same netlist and read the same figures.
 
 | figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| stage-1 residue error, 10 MS/s (% FS), x | residue | <= 0.3 | | 0.137 | | 0.112 |
-| stage-1 residue error, 20 MS/s (% FS, stretch), x | residue | <= 0.3 | 0.070 | 0.122 | 0.203 | 0.090 |
+| stage-1 residue error, 10 MS/s (% FS), x | residue | <= 0.3 | 0.093 | 0.137 | 0.065 | 0.114 r |
+| stage-1 residue error, 20 MS/s (% FS, stretch), x | residue | <= 0.3 | 0.071 | 0.121 | 0.203 | 0.087 |
 | OTA DC gain over +-0.4 V per side (dB), x | ota_loop | >= 63 | 91.5 | 85.9 | 77.8 | 90.7 |
-| stage-1 loop phase margin (degrees), x | ota_loop | >= 60 | 73.0 | 72.3 | 74.1 | 73.1 |
-| half-stage loop phase margin (degrees), s | half_loop | >= 60 | 78.6 | 80.3 | 80.7 | 78.4 |
-| common-mode loop phase margin (degrees), x and s | cm_loop | >= 45 | 94.4 | 95.4 | 95.3 | 93.8 |
+| stage-1 loop phase margin (degrees), x | ota_loop | >= 60 | 73.0 | 72.3 | 74.1 | 73.2 |
+| half-stage loop phase margin, stage and flash load (degrees), s | half_loop | >= 60 | 78.6 | 80.3 | 80.7 | 78.4 |
+| common-mode loop phase margin, full and half (degrees), x and s | cm_loop | >= 45 | 94.5 | 95.4 | 95.3 | 93.8 |
+| start-up from a supply ramp (cycles), x | startup | <= 20 | 2 | 2 | 2 | 2 |
+| comparator offset sigma, 30 samples (mV), s | comparator_offset | <= 20 | 6.48 | | | |
+| largest code error, 16 inputs (LSB), x | convert | <= 1 | 0.028 | 0.106 | 0.025 | 0.019 |
+| power (mW), x | convert | <= 5 at tt | 4.06 | | | |
+| stage and flash codes never seen, x | convert | 0 | 0 | 0 | 0 | 0 |
+| in-place trip-point error (mV), x | trip_points | <= 20 | 10.7 | 9.6 | 8.0 | 10.7 |
+| comparator to MDAC aperture skew (ns), x | aperture | <= 0.5 | 0.388 | 0.713 | 0.649 | 0.331 |
+| input switch resistance (Ohm), s | switches | <= 150 | 65.7 r | | | |
+| stage-to-stage switch resistance (Ohm), s | switches | <= 1500 | 645 r | | | |
+| shortest non-overlap gap (ns), s | clock_timing | 1.5 to 3 | 2.16 | 2.66 | 2.87 | 1.86 |
+| early-phase lead (ns), s | clock_timing | 0.3 to 0.6 | 0.433 | 0.468 | 0.563 | 0.396 |
 
-The mismatch rows ran at tt with 30 fixed-seed samples on the schematic,
-before the bias and clock repairs (`signoff sim signoff/clockpipe.toml
-mismatch_mdac --samples 30`, and the trip-point run now in `make mismatch`).
-With stage 1 extracted the MDAC run costs about three times its schematic
-CPU time, so both runs now stand outside CI in long/mismatch.toml, and their
-three unmet rows are listed in signoff/pending under keys of their own.
+The fast and cold crossing (ff devices, 1.9 V, -40 C, low R and C) is held
+by four rows at ff_hot with the temperature at -40 C: non-overlap gap
+1.575 ns (at least 1.5), early-phase lead 0.318 ns (at least 0.3), stage-1
+residue error 0.126 % and stage-2 residue error 0.191 % (each at most 0.3),
+the residue figures with stage 1 extracted (the run above).
 
-| figure | limit | result |
-|---|---|---|
-| stage-1 effective Cs/Cf sigma (%) | <= 0.13 | 0.27, unmet |
-| half-stage effective Cs/Cf sigma (%) | <= 0.26 | 0.34, unmet |
-| stage-1 MDAC offset at its input, mean +-3 sigma (mV) | +-10 | -8.6 to +9.3 |
-| half-stage MDAC offset at its input, mean +-3 sigma (mV) | +-10 | -11.3 to +13.2, unmet |
-| worst in-place trip-point error, mean + 3 sigma (mV), outside CI | <= 80 | 32.7 |
+The aperture skew misses its 0.5 ns budget at ss_cold and ss_hot and stands
+in signoff/pending with its attempts (design notes 1.2). In the first cut,
+on the schematic and before the bias and clock repairs, it read 0.58 ns at
+both; which of the changes since added the rest was not run apart.
+The model rows (DNL, INL, SNDR, SFDR and the model's match to the extracted
+residue), the logic rows and the flow rows are not built yet and are listed
+in signoff/pending.
 
-The figures below come from the whole `signoff run signoff/clockpipe.toml`
-of the first cut, on the schematic, before the stage-1 cells were drawn and
-before the bias and clock repairs. They were not repeated in the run above.
+### Mismatch
 
-| figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| start-up from a supply ramp (cycles) | startup | <= 20 | 2 | 2 | 2 | 2 |
-| comparator offset sigma, 30 samples (mV) | comparator_offset | <= 20 | 6.45 | | | |
-| largest code error, 16 inputs (LSB) | convert | <= 1 | 0.059 | 0.056 | 0.050 | 0.012 |
-| power (mW) | convert | <= 5 at tt | 4.03 | | | |
-| stage and flash codes never seen | convert | 0 | 0 | 0 | 0 | 0 |
-| in-place trip-point error (mV) | trip_points | <= 20 | 10.4 | 9.2 | 7.6 | 10.7 |
-| comparator to MDAC aperture skew (ns) | aperture | <= 0.5 | 0.35 | 0.58 | 0.58 | 0.30 |
-| input switch resistance (Ohm) | switches | <= 150 | 66 | 128 | 94 | 52 |
-| stage-to-stage switch resistance (Ohm) | switches | <= 1500 | 645 | 1244 | 928 | 504 |
-| shortest non-overlap gap (ns) | clock_timing | 1.5 to 3 | 2.02 | 2.56 | 2.72 | 1.71 |
-| early-phase lead (ns) | clock_timing | 0.3 to 0.6 | 0.39 | 0.44 | 0.53 | 0.34 |
+The mismatch rows stand in long/mismatch.toml (`make mismatch`), on the
+schematic, at tt with 30 fixed-seed samples, outside CI: with stage 1
+extracted the MDAC run would cost about 30 CPU-minutes more in CI, and the
+trip-point run over 100. Their unmet rows are listed in signoff/pending under
+keys of their own. The figures below are from the runs named in the last
+column.
 
-The aperture skew missed its 0.5 ns budget there (0.58 ns at
-ss_cold and ss_hot) and stands in signoff/pending. The clock timing at the corner crossings, and the rows of the
-fast and cold crossing, are in the crossing table (doc/) and the design notes
-(section 8.1). The model rows (DNL, INL, SNDR, SFDR and the model's match to
-the extracted residue) and the logic rows are not built yet and are listed in
-signoff/pending.
+MISMATCH_TABLE
 
-The extracted residue runs are the longest of CI, about 20 CPU-minutes each,
-and the trip-point and aperture runs take 14 and 20 minutes a corner. CI
-takes more than the planned 30 minutes on 8 cores.
+### Run time
+
+The whole run above took 60.5 minutes on 8 cores, with other simulations on
+the machine for part of it; a run on a clean clone is given in section 3.
+Each bench runs on one core a corner. The benches that took more than
+10 minutes a corner in that run, with the machine fully loaded, are
+convert (16 minutes), residue (12 to 14), aperture (12) and trip_points
+(11 to 12); start-up took 7 and half_loop up to 7.
 
 ## 3 Set-up and use
 
@@ -145,29 +152,30 @@ Two commands cover normal use, from the repository's root:
 It runs two configurations: signoff/clockpipe.toml (kind models, every
 converter row, with the drawn stage-1 cells simulated from their extraction)
 and signoff/mdac_full.toml (kind analog, DRC, LVS and extraction of the drawn
-stage-1 MDAC and its residue row). `make convert` takes 6 to 8 minutes at any
-corner on one core with the schematic stage 1. Other targets are listed
+stage-1 MDAC and its residue row). `make convert` takes about 10 minutes at
+tt on one core with the extracted stage 1. CI_TIME Other targets are listed
 below.
 
 | target | what it does |
 |---|---|
 | `make layout` | draws build/gds/ota_full, cmfb_full, mdac_full_network and mdac_full.gds |
+| `make extract` | Magic's extraction of the four drawn cells (`signoff extract layout/extract.toml`), fingers joined into build/merged |
 | `make layout_picture` | doc/mdac_full_layout.png from the drawn mdac_full |
 | `make tables` | gm/ID, fT and inverter delay tables in build/tables |
 | `make rtl`, `make test` | the correction logic for d_cosim, and the tests of the measurements |
 | `make crossings` | the block benches at the six corner crossings, outside CI, into doc/crossings_table.rst |
-| `make mismatch` | the MDAC ratio and offset and the in-place trip points with 30 mismatch samples, outside CI (about 290 CPU-minutes) |
+| `make mismatch` | the MDAC ratio and offset and the in-place trip points with 30 mismatch samples, outside CI |
 
 ## 4 Repository
 
 | path | contents |
 |---|---|
 | cells/ | one SPICE file a block, sizes explained beside the devices |
-| layout/ | the gdstk script that draws the stage-1 MDAC, and its picture script |
+| layout/ | the gdstk script that draws the stage-1 MDAC, its picture script, and the configuration that `make extract` reads |
 | benches/ | ngspice decks, one a bench of signoff/clockpipe.toml, and sources.inc, the bench sources |
 | measure/ | Python measurements that the decks' post scripts run |
 | rtl/ | correction logic and its d_cosim wrapper |
-| scripts/ | gm/ID and delay table generators, the crossings run |
+| scripts/ | gm/ID and delay table generators, the crossings run, the finger merge of the extraction |
 | signoff/ | configurations, the copies of the locked limits, pending list |
 | long/ | the configuration of the mismatch runs, outside CI |
 | tests/ | tests of the measurements, planted faults under tests/faults |
