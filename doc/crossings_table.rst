@@ -19,109 +19,139 @@ later change of the design is not marked as such.
      - ff_high_rc
      - tt_high_rc
      - tt_low_rc
+   * - aperture_skew
+     - at most 0.5 ns
+     - 0.3813
+     - 0.2916
+     - 0.6286
+     - 0.3605
+     - 0.4069
+     - 0.4164
    * - clock_gap
      - at least 1.5 ns
-     - 2.26714
-     - 1.57472
-     - 2.60065
-     - 
-     - 
-     - 
-   * - clock_gap_fast_cold
-     - at least 1.5 ns
-     - 2.06625 (temp=-40)
-     - 1.57472 (temp=-40)
-     - 2.60065 (temp=-40)
-     - 
-     - 
-     - 
+     - 2.267
+     - 1.575
+     - 2.601
+     - 1.891
+     - 2.183
+     - 2.141
    * - clock_gap_max
      - at most 3 ns
-     - 2.26722
-     - 1.5748
-     - 2.6007
-     - 
-     - 
-     - 
+     - 2.267
+     - 1.575
+     - 2.601
+     - 1.891
+     - 2.183
+     - 2.141
    * - clock_lead
      - at least 0.3 ns
-     - 0.496519
-     - 0.318097
-     - 0.470007
-     - 
-     - 
-     - 
-   * - clock_lead_fast_cold
-     - at least 0.3 ns
-     - 0.422009 (temp=-40)
-     - 0.318097 (temp=-40)
-     - 0.470007 (temp=-40)
-     - 
-     - 
-     - 
+     - 0.4965
+     - 0.3181
+     - 0.47
+     - 0.3945
+     - 0.4323
+     - 0.4336
    * - clock_lead_max
      - at most 0.6 ns
-     - 0.496673
-     - 0.318191
-     - 0.470137
-     - 
-     - 
-     - 
+     - 0.4967
+     - 0.3182
+     - 0.4701
+     - 0.3946
+     - 0.4324
+     - 0.4337
    * - cm_phase_margin
      - at least 45 degrees
-     - 91.926, 94.2713
-     - 91.1546, 94.2321
-     - 93.6191, 95.0578
-     - 
-     - 
-     - 
+     - 94.17, 94.27
+     - 93.9, 94.23
+     - 95.95, 95.08
+     - 94.25, 94.49
+     - 94.67, 94.8
+     - 94.2, 94.41
    * - comparator_offset
      - at most 20 mV
-     - 6.6234468716781105 (, sigma of 30 samples)
-     - 6.479296267363735 (, sigma of 30 samples)
-     - 6.77029018663262 (, sigma of 30 samples)
-     - 
-     - 
-     - 
+     - 6.623 (sigma of 30 samples)
+     - 6.479 (sigma of 30 samples)
+     - 6.77 (sigma of 30 samples)
+     - 6.203 (sigma of 30 samples)
+     - 6.484 (sigma of 30 samples)
+     - 6.483 (sigma of 30 samples)
    * - half_phase_margin
      - at least 60 degrees
-     - 79.0321, 78.8003
-     - 77.0817, 76.8489
-     - 77.7573, 77.3957
-     - 
-     - 
-     - 
+     - 79.03, 78.8
+     - 77.08, 76.85
+     - 77.76, 77.4
+     - 80.15, 79.96
+     - 79.77, 79.56
+     - 78, 77.73
+   * - half_residue_error
+     - at most 0.3 % of full scale
+     - 0.05054
+     - 0.1911
+     - 0.1801
+     - 0.05583
+     - 0.1186
+     - 0.09478
    * - input_switch
      - at most 150 Ohm
-     - 65.0474
-     - 45.2358
-     - 127.558
-     - 
-     - 
-     - 
+     - 65.05
+     - 45.24
+     - 127.6
+     - 51.52
+     - 65.71
+     - 65.71
    * - ota_dc_gain
      - at least 63 dB
-     - 80.9245
-     - 94.4819
-     - 85.9563
-     - 90.6766
-     - 
-     - 
+     - 80.93
+     - 94.48
+     - 85.94
+     - 90.68
+     - 91.51
+     - 91.51
    * - ota_phase_margin
      - at least 60 degrees
-     - 75.8145
-     - 73.5672
-     - 72.9385
-     - 77.6768
-     - 
-     - 
+     - 73.3
+     - 71.54
+     - 70.02
+     - 74.5
+     - 73.85
+     - 72.28
+   * - residue_error
+     - at most 0.3 % of full scale
+     - 0.1003
+     - 0.1265
+     - 0.1159
+     - 0.08264
+     - 0.07695
+     - 0.1149
+   * - residue_error_20msps
+     - at most 0.3 % of full scale
+     - 0.1166 (fs=20000000.0)
+     - 0.07564 (fs=20000000.0)
+     - 0.1378 (fs=20000000.0)
+     - 0.05919 (fs=20000000.0)
+     - 0.0578 (fs=20000000.0)
+     - 0.08893 (fs=20000000.0)
    * - stage_switch
      - at most 1500 Ohm
-     - 636.27
-     - 442.239
-     - 1243.81
-     - 
-     - 
-     - 
-
-Not run yet: residue at ff_1v7_hot, startup at ff_1v7_hot, trip_points at ff_1v7_hot, aperture at ff_1v7_hot, residue at ff_cold, startup at ff_cold, trip_points at ff_cold, aperture at ff_cold, residue at ss_low_rc, startup at ss_low_rc, trip_points at ss_low_rc, aperture at ss_low_rc, half_loop at ff_high_rc, cm_loop at ff_high_rc, comparator_offset at ff_high_rc, clock_timing at ff_high_rc, switches at ff_high_rc, residue at ff_high_rc, startup at ff_high_rc, trip_points at ff_high_rc, aperture at ff_high_rc, ota_loop at tt_high_rc, half_loop at tt_high_rc, cm_loop at tt_high_rc, comparator_offset at tt_high_rc, clock_timing at tt_high_rc, switches at tt_high_rc, residue at tt_high_rc, startup at tt_high_rc, trip_points at tt_high_rc, aperture at tt_high_rc, ota_loop at tt_low_rc, half_loop at tt_low_rc, cm_loop at tt_low_rc, comparator_offset at tt_low_rc, clock_timing at tt_low_rc, switches at tt_low_rc, residue at tt_low_rc, startup at tt_low_rc, trip_points at tt_low_rc, aperture at tt_low_rc.
+     - 636.3
+     - 442.2
+     - 1244
+     - 504.1
+     - 645.3
+     - 645.3
+   * - startup
+     - at most 20 clock cycles
+     - 2
+     - 3
+     - 3
+     - 2
+     - 2
+     - 2
+   * - trip_error
+     - at most 20 mV
+     - 10.74
+     - 15.82
+     - 8.008
+     - 12.7
+     - 11.52
+     - 9.961

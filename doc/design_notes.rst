@@ -94,6 +94,18 @@ unit, in stage_full) toggled normally at tt, but at ss_cold the aperture
 bench's operating point failed gmin stepping and both comparators stayed
 in one state. It was not applied, and aperture_skew stays open.
 
+With stage 1 extracted the skew reads 0.713 ns at ss_cold, 0.649 ns at
+ss_hot and 0.629 ns at ss with 1.7 V, -40 C and low R and C (the crossing
+run of 2026-12-23). The aperture bench puts the parts apart: at that
+crossing the comparators sample 0.12 ns after the midpoint of P1E's fall and
+the MDAC 0.51 ns before it. The summing-node gate stops conducting while
+P1E is still near VCMX plus a threshold, well above half the supply, and the
+slower the edge the earlier that is. A strobe for the two stage-1
+comparators taken from P1E through an inverter whose threshold sits near
+that level, rather than from the clock generator's P1EB, would move the
+comparators' instant towards the MDAC's; it is the next attempt and was not
+run.
+
 2 Comparator
 ============
 
@@ -323,6 +335,12 @@ samples cannot show it. The rows mdac_ratio_mismatch and half_ratio_mismatch
 are listed in signoff/pending, and the model will take the measured effective
 spread rather than the capacitor ratio alone.
 
+Rerun after the bias and clock repairs (`signoff sim long/mismatch.toml
+mismatch_mdac --corner tt --samples 30`, 2026-12-23, schematic), the sigma
+is 0.228 % in stage 1 and 0.286 % in the half stage, still above 0.13 and
+0.26 %. The stage-1 offset is -8.6 to +9.4 mV at mean +-3 sigma, within its
+10 mV line.
+
 7.2 Half-stage offset
 ---------------------
 
@@ -330,7 +348,8 @@ The half-stage MDAC offset, referred to its input, reached +-13.2 mV at
 3 sigma against the 10 mV line of the redundancy table, from 4.1 mV of
 half-OTA offset sigma. A larger input pair in ota_half, or a share of the
 67 mV margin, would close it. The row half_offset_mismatch is listed in
-signoff/pending.
+signoff/pending. The rerun of 2026-12-23 read -11.4 to +13.3 mV, with a
+sigma of 4.1 mV at the input.
 
 7.3 Run time of the in-place trip points under mismatch
 -------------------------------------------------------
@@ -343,7 +362,10 @@ samples. That does not fit CI, so the run is the make target mismatch
 times as much once stage 1 is extracted. Its last run, on the schematic at tt, gave a worst
 comparator error per sample of 16.5 mV mean and 5.4 mV sigma, 32.7 mV at
 mean plus 3 sigma against the 80 mV budget. The worst single comparator was
-flash F1, at -10.7 mV mean and 8.7 mV sigma.
+flash F1, at -10.7 mV mean and 8.7 mV sigma. That run was made before the
+bias and clock repairs and was not repeated after them: the comparators
+draw no bias current, but their strobes now come from the repaired clock
+generator.
 
 8 Clock generator
 =================
@@ -430,3 +452,16 @@ table ("time does not increase"). ngspice had taken steps of less than
 10 fs at a clock edge, and wrdata prints eight decimals by default. Every
 transient deck now sets numdgt to 12, so such steps keep distinct times;
 the reader still refuses a table whose time does not increase.
+
+With both fixes the whole `make signoff` took 60.5 minutes and 356
+CPU-minutes on 8 cores, and the `.ci/run` on a clean clone of 2026-12-23,
+which shared the machine with the crossings run, 101 minutes and 421
+CPU-minutes: still about twice the planned 30 minutes. The residue deck is
+the largest part (14 runs of about 9 CPU-minutes with the planted DAC-sign
+fault), then convert (4 of about 12), aperture (4 of about 10), the 120
+comparator-offset samples (about 40 in all) and trip_points (4 of about 7).
+The tail of the run is the single residue run of the DAC-sign fault, which
+signoff starts after every bench. What would shorten it further without
+losing a case was not tried: a leaner residue deck for signoff/mdac_full.toml,
+whose four runs repeat those of the converter's configuration, and a
+shorter bench for that fault.

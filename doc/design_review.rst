@@ -243,4 +243,5 @@ continue those of the plan.
        corner (section 4.2 of the design notes).
      - residue at both rates at the four corners in CI. Private runs of the
        schematic gave 0.048 % at 20 MS/s at that crossing and 0.085 % at ff,
-       1.7 V, 85 C.
+       1.7 V, 85 C. The crossing run of 2026-12-23 with stage 1 extracted
+       gave 0.059 % and 0.117 % (clockpipe crossing table).

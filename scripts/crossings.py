@@ -96,8 +96,12 @@ def run(crossing, bench):
 
 def shown(item, name):
     """A value, with the bench parameters that signoff added to the crossing."""
-    extra = item.get("where", name).replace(name, "", 1).strip()
-    return f"{item['value']} ({extra})" if extra else item["value"]
+    extra = item.get("where", name).replace(name, "", 1).strip().lstrip(",").strip()
+    try:
+        value = f"{float(item['value']):.4g}"
+    except ValueError:
+        value = item["value"]
+    return f"{value} ({extra})" if extra else value
 
 
 def table(results, limits):
@@ -150,7 +154,8 @@ def main():
                 results.setdefault(name, []).extend(rows)
 
     limits = {}
-    for path in (ROOT / "signoff" / "clockpipe.limits.toml", CONFIG):
+    # the crossing configuration holds the limits files' rows and its own
+    for path in (ROOT / "signoff" / "clockpipe.limits.toml", BUILD / f"{CROSSINGS[0][0]}.toml"):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             bound = [f"at least {spec['min']}" if "min" in spec else "",
                      f"at most {spec['max']}" if "max" in spec else ""]

@@ -41,3 +41,13 @@ def test_table_keeps_each_crossing_in_its_column():
     assert cells[0] == "     - 1.4" and cells[-1] == "     - 2.1"
     assert all(cell == "     - " for cell in cells[1:-1])
     assert "   * - residue_error" in lines
+
+
+def test_table_rounds_figures_and_keeps_what_signoff_added():
+    name = crossings.CROSSINGS[0][0]
+    results = {name: [{"row": "comparator_offset", "value": "6.6234468716781105",
+                       "where": f"{name}, sigma of 30 samples"},
+                      {"row": "residue_error_20msps", "value": "0.11656", "where": f"{name} fs=20000000.0"}]}
+    text = crossings.table(results, {})
+    assert "     - 6.623 (sigma of 30 samples)" in text
+    assert "     - 0.1166 (fs=20000000.0)" in text

@@ -57,30 +57,27 @@ after each settles, and forms DOUT = sum of b_k 2^(7-k) over k = 1..6, plus f.
 
 The stage-1 MDAC is drawn (layout/mdac_full.py, picture in
 doc/mdac_full_layout.png). Its OTA, its CMFB and its network of capacitors,
-switches and decode are drawn leaves, and mdac_full joins them. In the whole
-run below the drawn block was clean in KLayout and Magic DRC and matched its
-schematic in netgen LVS (113 devices, 25 ports, 45,916 um2, 3.23 pF of
-extracted wiring), and the planted layout fault was caught by LVS. Every
+switches and decode are drawn leaves, and mdac_full joins them. In the
+`.ci/run` on a clean clone of 2026-12-23, signoff/mdac_full.toml ended in
+SIGNOFF PASS: the drawn block was clean in KLayout and Magic DRC, matched
+its schematic in netgen LVS (113 devices, 25 ports, 45,916 um2, 3.23 pF of
+extracted wiring), met its residue row at the four corners, and the planted
+layout fault was caught by LVS. Every
 bench simulates the extracted stage-1 cells: Magic's extraction, with the
 parallel fingers of each transistor joined as one instance
 (scripts/merge_fingers.py) and every wire capacitance kept. A figure marked
 x comes from a bench with the extracted stage-1 cells, s from the schematic
 alone.
 
-The table gives the figures of one whole `make signoff` on this tree
-(2026-12-23, both configurations side by side, corners tt: 1.8 V, 25 C;
-ss_cold: 1.7 V, -40 C; ss_hot: 1.7 V, 85 C; ff_hot: 1.9 V, 85 C). Two
-benches of that run gave no figure and were mended after it: the residue
-table at ff_hot held a repeated time stamp (design notes 9.2), and the
-switch bench missed the gate definitions of the drawn network. Their
-figures (marked r) come from `signoff sim signoff/clockpipe.toml residue
---corner ff_hot` and `signoff sim signoff/clockpipe.toml switches --corner
-tt` after the fix; the stage-1 residue of signoff/mdac_full.toml is the same
-deck on the same netlist and read the same figures.
+The table gives the figures of that `.ci/run` on a clean clone (corners
+tt: 1.8 V, 25 C; ss_cold: 1.7 V, -40 C; ss_hot: 1.7 V, 85 C; ff_hot:
+1.9 V, 85 C), which ended in SIGNOFF OPEN for signoff/clockpipe.toml with
+only the rows of signoff/pending open. A whole `make signoff` on the working
+tree earlier that day gave the same figures wherever both gave one.
 
 | figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| stage-1 residue error, 10 MS/s (% FS), x | residue | <= 0.3 | 0.093 | 0.137 | 0.065 | 0.114 r |
+| stage-1 residue error, 10 MS/s (% FS), x | residue | <= 0.3 | 0.093 | 0.137 | 0.065 | 0.114 |
 | stage-1 residue error, 20 MS/s (% FS, stretch), x | residue | <= 0.3 | 0.071 | 0.121 | 0.203 | 0.087 |
 | OTA DC gain over +-0.4 V per side (dB), x | ota_loop | >= 63 | 91.5 | 85.9 | 77.8 | 90.7 |
 | stage-1 loop phase margin (degrees), x | ota_loop | >= 60 | 73.0 | 72.3 | 74.1 | 73.2 |
@@ -93,8 +90,8 @@ deck on the same netlist and read the same figures.
 | stage and flash codes never seen, x | convert | 0 | 0 | 0 | 0 | 0 |
 | in-place trip-point error (mV), x | trip_points | <= 20 | 10.7 | 9.6 | 8.0 | 10.7 |
 | comparator to MDAC aperture skew (ns), x | aperture | <= 0.5 | 0.388 | 0.713 | 0.649 | 0.331 |
-| input switch resistance (Ohm), s | switches | <= 150 | 65.7 r | | | |
-| stage-to-stage switch resistance (Ohm), s | switches | <= 1500 | 645 r | | | |
+| input switch resistance (Ohm), s | switches | <= 150 | 65.7 | 127.6 | 94.5 | 51.5 |
+| stage-to-stage switch resistance (Ohm), s | switches | <= 1500 | 645 | 1244 | 928 | 504 |
 | shortest non-overlap gap (ns), s | clock_timing | 1.5 to 3 | 2.16 | 2.66 | 2.87 | 1.86 |
 | early-phase lead (ns), s | clock_timing | 0.3 to 0.6 | 0.433 | 0.468 | 0.563 | 0.396 |
 
@@ -102,7 +99,13 @@ The fast and cold crossing (ff devices, 1.9 V, -40 C, low R and C) is held
 by four rows at ff_hot with the temperature at -40 C: non-overlap gap
 1.575 ns (at least 1.5), early-phase lead 0.318 ns (at least 0.3), stage-1
 residue error 0.126 % and stage-2 residue error 0.191 % (each at most 0.3),
-the residue figures with stage 1 extracted (the run above).
+the residue figures with stage 1 extracted (the same run).
+
+Every block bench also ran once at the six corner crossings that the
+specification's ranges allow (`make crossings`, runs of 2026-12-23 with
+stage 1 extracted, table in doc/crossings_table.rst). Every figure there
+meets its row except the aperture skew, 0.629 ns at ss, 1.7 V, -40 C with
+low R and C, which the aperture_skew row of signoff/pending covers.
 
 The aperture skew misses its 0.5 ns budget at ss_cold and ss_hot and stands
 in signoff/pending with its attempts (design notes 1.2). In the first cut,
@@ -115,22 +118,37 @@ in signoff/pending.
 ### Mismatch
 
 The mismatch rows stand in long/mismatch.toml (`make mismatch`), on the
-schematic, at tt with 30 fixed-seed samples, outside CI: with stage 1
-extracted the MDAC run would cost about 30 CPU-minutes more in CI, and the
-trip-point run over 100. Their unmet rows are listed in signoff/pending under
+schematic, at tt with 30 fixed-seed samples, outside CI, because CI
+already takes longer than planned (section 3): by estimate from their
+schematic runs the MDAC run would add about 30 CPU-minutes with stage 1
+extracted and the trip-point run over 100. Their unmet rows are listed in signoff/pending under
 keys of their own. The figures below are from the runs named in the last
 column.
 
-MISMATCH_TABLE
+| figure | limit | result | run |
+|---|---|---|---|
+| stage-1 effective Cs/Cf sigma (%) | <= 0.13 | 0.228, unmet | mismatch_mdac, 2026-12-23 |
+| half-stage effective Cs/Cf sigma (%) | <= 0.26 | 0.286, unmet | mismatch_mdac, 2026-12-23 |
+| stage-1 MDAC offset at its input, mean +-3 sigma (mV) | +-10 | -8.6 to +9.4 | mismatch_mdac, 2026-12-23 |
+| half-stage MDAC offset at its input, mean +-3 sigma (mV) | +-10 | -11.4 to +13.3, unmet | mismatch_mdac, 2026-12-23 |
+| worst in-place trip-point error, mean + 3 sigma (mV) | <= 80 | 32.7 | mismatch_trips, before the bias and clock repairs, not repeated |
+
+The ratio spread is three times what the capacitors alone give (0.067 % in
+stage 1 with only MIM mismatch on), and follows the OTA's transistor
+mismatch (design notes 7.1); the half-stage offset is 4.1 mV sigma at its input (7.2).
 
 ### Run time
 
-The whole run above took 60.5 minutes on 8 cores, with other simulations on
-the machine for part of it; a run on a clean clone is given in section 3.
-Each bench runs on one core a corner. The benches that took more than
-10 minutes a corner in that run, with the machine fully loaded, are
-convert (16 minutes), residue (12 to 14), aperture (12) and trip_points
-(11 to 12); start-up took 7 and half_loop up to 7.
+Each bench runs on one core a corner. The `.ci/run` above took 101 minutes
+on 8 cores, sharing the machine with the crossings run for most of it, and
+its children used 421 CPU-minutes; the whole `make signoff` before it took
+60.5 minutes and 356 CPU-minutes with fewer other runs beside it. CI thus
+takes about twice the planned 30 minutes even on an idle machine. In that
+`make signoff`, with the machine loaded, the benches that took more than 10
+minutes a corner were convert (16 minutes), residue (12 to 14 a run, 13
+runs across both configurations, and one more for the planted DAC-sign
+fault), aperture (12) and trip_points (11 to 12); start-up took 7 and
+half_loop up to 7 (design notes 9.1).
 
 ## 3 Set-up and use
 
@@ -146,14 +164,14 @@ stands in signoff/pending.
 Two commands cover normal use, from the repository's root:
 
     make convert    # the whole converter at typical, prints every code
-    make check      # tables, tests, layout, then signoff run on every configuration
+    make check      # tables, tests, layout and extraction, then signoff run on every configuration
 
 `make check` is what CI runs (.ci/run installs the Python packages first).
 It runs two configurations: signoff/clockpipe.toml (kind models, every
 converter row, with the drawn stage-1 cells simulated from their extraction)
 and signoff/mdac_full.toml (kind analog, DRC, LVS and extraction of the drawn
 stage-1 MDAC and its residue row). `make convert` takes about 10 minutes at
-tt on one core with the extracted stage 1. CI_TIME Other targets are listed
+tt on one core with the extracted stage 1. Other targets are listed
 below.
 
 | target | what it does |
