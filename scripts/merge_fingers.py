@@ -98,11 +98,11 @@ def merge_subckt(body):
         key, swapped = finger_key(nodes, model, parameters)
         if swapped:
             for first, second in PAIRS:
-                if first in parameters or second in parameters:
-                    parameters[first], parameters[second] = parameters.get(second), parameters.get(first)
-                    for parameter in (first, second):
-                        if parameters[parameter] is None:
-                            del parameters[parameter]
+                on_first, on_second = parameters.pop(first, None), parameters.pop(second, None)
+                if on_second is not None:
+                    parameters[first] = on_second
+                if on_first is not None:
+                    parameters[second] = on_first
         groups.setdefault(key, []).append(parameters)
         names.setdefault(key, name)
     merged = [merged_line(names[key], key, fingers) for key, fingers in groups.items()]
