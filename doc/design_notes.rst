@@ -465,3 +465,16 @@ signoff starts after every bench. What would shorten it further without
 losing a case was not tried: a leaner residue deck for signoff/mdac_full.toml,
 whose four runs repeat those of the converter's configuration, and a
 shorter bench for that fault.
+
+9.3 Benches and faults that leaned on the schematic of a drawn cell
+-------------------------------------------------------------------
+
+The switch bench pulled the stage-1 gate subcircuits in through an idle
+mdac_full. Once mdac_full was simulated from its flat extraction those
+subcircuits were no longer defined, and in the whole run of 2026-12-23 the
+bench stopped at every corner ("unknown subckt: mdac_full_tg_input"). It now
+reads cells/mdac_full_network.spice for the gate definitions; at tt it
+reads 65.7 and 645 Ohm, as on the first cut. In the same run the planted
+layout fault failed to build, because its build re-ran the extraction, which
+refuses a layout that does not match. Its build is `make layout` again, and
+LVS of the patched layout catches it (clean-clone run of 2026-12-23).
