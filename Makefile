@@ -4,10 +4,10 @@
 
 PYTHON ?= python3
 
-.PHONY: all tables test check signoff convert crossings mismatch clean
+.PHONY: all tables test check signoff convert crossings mismatch plots clean
 all: tables rtl
 
-include mk/rtl.mk
+include mk/rtl.mk mk/flow.mk
 
 # gm/ID and delay tables from ngspice sweeps at the four corners
 tables: build/tables/summary.txt build/tables/delays.txt
@@ -76,6 +76,10 @@ doc/mdac_full_layout.png: layout/mdac_full_picture.py build/gds/mdac_full.gds
 
 clean:
 	rm -rf build
+
+# datasheet curves from the typical-corner run folders of the last sign-off run
+plots:
+	$(PYTHON) scripts/plots.py
 
 # block benches at the corner crossings, outside CI (about an hour on 6 cores)
 crossings:

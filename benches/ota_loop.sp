@@ -144,6 +144,24 @@ repeat 3
     alter itn_{$loop} acmag = 0
   end
 
+  * closed-loop output noise at the balanced point, for the model's
+  * sampled-noise estimate; KLU has no noise analysis, so Sparse runs it
+  if $k eq 1
+    * the analysis needs an input with an AC value and every vector saved
+    option sparse
+    save all
+    foreach loop $loops
+      alter vtp_{$loop} acmag = 1
+      noise v(outp_{$loop}, outn_{$loop}) vtp_{$loop} dec 20 1meg 10g
+      let output_noise = onoise_total*1e6
+      alter vtp_{$loop} acmag = 0
+      if $held
+        echo "output_noise_{$loop}_uv = $&output_noise"
+      end
+    end
+    option klu
+  end
+
   let next = $k + 1
   set k = "$&next"
 end

@@ -478,3 +478,100 @@ reads 65.7 and 645 Ohm, as on the first cut. In the same run the planted
 layout fault failed to build, because its build re-ran the extraction, which
 refuses a layout that does not match. Its build is `make layout` again, and
 LVS of the patched layout catches it (clean-clone run of 2026-12-23).
+
+
+10 Model
+========
+
+10.1 Parameters from the block decks
+------------------------------------
+
+The model bench (measure/model.py) runs six decks at its corner, three at a
+time: aperture and trip_points as they stand, the residue deck with eight
+inputs off the 50 mV grid (two at D = -1 and +1 and four at D = 0 for both
+stage 1 and stage 2), ota_loop, half_loop and sampling_noise. Each stage's
+residue is fitted as a (1 + r) Vin - b D + offset, with a = g (1 + r) and
+b = g r Vref, which gives the capacitor ratio r and the closed-loop gain
+factor g apart. The settling error is what g leaves after the OTA's own DC
+gain, 1 - g (1 + (1 + r)/A), so it also holds the charge that the switches
+leave on the capacitors. At tt (signoff sim of the model bench, 2026-12-23)
+stage 1 read r = 1.0003 and g = 1.0019, so its settling error is negative:
+the extracted stage gains slightly more than 2. The summing-node parasitic
+is entered as zero, because with A near 91 dB it moves the gain by less
+than 1e-5, which the fitted g already holds.
+
+The model bench also prints the trip_error and aperture_skew figures of its
+own runs, so the separate trip_points and aperture benches were dropped
+from CI and those two rows read the model bench.
+
+10.2 Noise analysis in ngspice
+------------------------------
+
+Three things stopped the first noise runs. KLU has no noise analysis, so
+the loop decks switch to Sparse for that analysis and back, and the
+sampling_noise deck runs with KLU taken out of the header's options. A
+noise analysis whose input source has no AC value stops with "Too many
+iterations without convergence", which reads like an operating-point
+failure; the loop decks take the loop-break source with an AC magnitude of
+1 and the sampling deck a source of its own. With a save list in force the
+analysis keeps no data, so the loop decks save every vector before it.
+
+The sampled noise of each network is read across Cs and Cf of both sides
+by a noiseless bench probe, (vBSP + vBFP - vBSN - vBFN)/2 - (vXP - vXN),
+which is the held charge over Cs + Cf referred to the stage input. The
+amplify-phase noise is the closed-loop output noise of the loop decks at
+the balanced point, from 1 MHz (above the corner of the bench's 1 GOhm DC
+paths) to 10 GHz, referred to the input through the gain of 2 of each
+stage. A kit high-resistance poly resistor on 1 pF in the same deck must
+hold sqrt(kT/C) within 10 %, or the bench fails. At tt it held 64.10 uV
+against 64.16 uV, and the estimate of the sampled noise was 298 uV rms at
+the input.
+
+10.3 Threshold sweep at the full-scale input
+--------------------------------------------
+
+With the corner's parameters the first threshold sweep gave no step that
+held (threshold_limit_mv = -5 at tt), although every code was present up
+to 205 mV. With g = 1.0019 the residue of a full-scale input is 1.0019
+Vref at every threshold error, so the test against Vref failed at 0 mV.
+The sweep now judges the residue against the larger of Vref and the peak
+at zero error, and reads 195 mV at tt, failing at 200 mV with the residue
+at 1.067 Vref and losing codes at 210 mV.
+
+
+11 Logic
+========
+
+11.1 Reset test and logic fault
+-------------------------------
+
+Every register of the correction logic is fed forward, so known inputs
+overwrite a register left out of the reset within the five CLKD rises of
+the flush. A reset test that only looked after the flush could never see
+such a register. logic_reset therefore checks DOUT at every CLKD edge from
+each reset on, through the flush and beyond, and once right after each
+assertion and each release, with every input set back to X before each
+reset. On tests/cases/correction_no_reset.sv, which leaves the stage-6
+delay register out of the reset, it counts 16 unknown bits; on the product
+it counts none.
+
+Capturing the even stages on the wrong edge was considered as the logic
+fault and not used. The model's even-stage bits change 1 ns before the CLKD
+rise, as on the transistors, so a rising-edge capture takes the same bits
+with the same alignment and the self-checking bench passes. That slip is a
+timing fault, which the flow's input delays judge. The planted logic fault
+reads stage 2's code from the second tap of its delay line, so every word
+takes the stage-2 bits of the next sample (2711 of 4098 words fail).
+
+11.2 Flow constraints
+---------------------
+
+The input delays of the flow count from the CLKD fall that starts each
+decision, as measured on the transistors by the convert bench
+(decision_odd_ns and decision_even_ns): 0.966 and 50.281 ns at ss_cold,
+0.454 and 50.084 ns at ff_hot (signoff sim convert at both corners,
+2026-12-23). The SDC adds 4 ns, of which 3 ns is the longest non-overlap
+gap. The clock is entered with an even split although CLKD is low for
+51.8 to 52.4 ns, which leaves the odd-stage captures less time than they
+have. The reset input is bounded at 20 ns from the pin, which sets the
+worst setup path.

@@ -51,6 +51,9 @@ tt, ss_cold, ss_hot and ff_hot.
      - Residue error is taken against the D that the stage's own comparators
        chose, read from H and L at the next stage's sampling instant.
      - residue (33 inputs, including +-0.2 V); tests/test_residue.py.
+       model_match prints Vin, the transistor stage's D, both residues and
+       their difference at the same 33 inputs, and the model takes that D.
+       Inputs at +-0.200 V +-1 mV were not run.
    * - R4
      - The bias current is fixed, so gm falls by about 0.7 from cold to hot,
        and settling is worst at ss, 1.7 V, 85 C with high capacitance.
@@ -95,8 +98,8 @@ tt, ss_cold, ss_hot and ff_hot.
      - 0.5 mV rms of sampled noise costs 0.3 dB of SNDR, not 0.1 dB.
      - minor
      - The noise budget states 0.3 dB.
-     - The model, not built yet, prints SNDR with and without the noise
-       estimate; listed in signoff/pending.
+     - model prints sndr_db with the sampled-noise estimate from .noise and
+       sndr_noiseless_db without it, at every corner.
 
 2 Second reading
 ================

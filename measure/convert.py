@@ -1,11 +1,24 @@
 # ----------------------------------------------------------------------------
 # convert.py  whole-converter codes, decisions and power
 # ----------------------------------------------------------------------------
-"""Code error, decision coverage and power of the whole converter.
+"""Code error, decision coverage, decision times and power of the whole converter.
 
 The word of the sample taken at the P1E fall in clock cycle n (cycle n starts
 at the n-th CLKD rise) is held on D7..D0 from CLKD rise n + LATENCY on, and is
 read at the CLKD fall that follows that rise.
+
+A decision time is the last crossing of half the supply by a decision bit,
+counted from the CLKD fall that starts the decision, worst over every bit and
+every decision on the judged samples. The reference edges are those of the
+correction logic's capture:
+
+- stages 1, 3, 5 and the flash decide as P1E falls, just ahead of a CLKD fall,
+  and are captured at the CLKD rise after it. The reference is that CLKD fall,
+  and crossings are sought from the CLKD rise before it to the capturing rise,
+  so a decision that settles ahead of its fall reads as a negative time.
+- stages 2, 4 and 6 decide just before a CLKD rise and are captured at the CLKD
+  fall after it. The reference is the CLKD fall before that rise, and crossings
+  are sought from the reference fall to the capturing fall.
 """
 
 import argparse
@@ -84,6 +97,60 @@ def decisions(time, table, clock_rises, clock_falls, instants, level):
     return by_stage, flash
 
 
+def decision_windows(clock_rises, clock_falls, instant):
+    """Search start, reference CLKD fall and capture edge of each decision on one sample.
+
+    One tuple for each of stages 1 to 6 and then the flash.
+    """
+    windows = []
+    for stage, read in enumerate(decision_instants(clock_rises, clock_falls, instant), start=1):
+        capture_rise = read if stage % 2 else clock_rises[clock_rises < read][-1]
+        earlier_falls = clock_falls[clock_falls < capture_rise]
+        if not earlier_falls.size:
+            raise MeasureError(f"no CLKD fall before the rise at {capture_rise * 1e9:.2f} ns")
+        reference = earlier_falls[-1]
+        if stage % 2:
+            earlier_rises = clock_rises[clock_rises < reference]
+            if not earlier_rises.size:
+                raise MeasureError(f"no CLKD rise before the fall at {reference * 1e9:.2f} ns")
+            start = earlier_rises[-1]
+        else:
+            start = reference
+        windows.append((start, reference, read))
+    return windows
+
+
+def decision_times(time, table, clock_rises, clock_falls, instants, level):
+    """Worst decision times of stages 1, 3, 5 with the flash, and of stages 2, 4, 6."""
+    bits = {stage: [f"v(h{stage})", f"v(l{stage})"] for stage in range(1, STAGES + 1)}
+    bits[STAGES + 1] = [f"v(f{index})" for index in range(1, 4)]
+    missing = [name for names in bits.values() for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"no column {', '.join(missing)}")
+
+    edges = {}
+    for names in bits.values():
+        for name in names:
+            both = np.concatenate((crossings(time, table[name], level, "rise"),
+                                   crossings(time, table[name], level, "fall")))
+            edges[name] = np.sort(both)
+
+    worst = {"odd": [], "even": []}
+    for instant in instants:
+        for stage, (start, reference, capture) in enumerate(decision_windows(clock_rises, clock_falls, instant),
+                                                            start=1):
+            group = "odd" if stage % 2 else "even"
+            for name in bits[stage]:
+                inside = edges[name][(edges[name] > start) & (edges[name] <= capture)]
+                if inside.size:
+                    worst[group].append(inside[-1] - reference)
+
+    for group in ("odd", "even"):
+        if not worst[group]:
+            raise MeasureError(f"no {group}-stage decision bit changed over the judged samples")
+    return max(worst["odd"]), max(worst["even"])
+
+
 def missing_decisions(codes_by_stage, flash_codes):
     """Stage codes 0, 1, 2 and flash codes 0 to 3 that never occur."""
     missing = [f"stage {stage} code {code}" for stage, seen in enumerate(codes_by_stage, start=1)
@@ -131,6 +198,7 @@ def measure(table, skip, inputs, vcm):
     missing = missing_decisions(by_stage, flash)
     for item in missing:
         print(f"never seen: {item}")
+    odd, even = decision_times(time, table, rises, falls, instants, level)
 
     for instant in samples[:skip + inputs]:
         modes = [(sample(time, table[f"v(xadc.o{stage}p)"], instant)[0] + sample(time, table[f"v(xadc.o{stage}n)"], instant)[0]) / 2 - vcm
@@ -140,7 +208,7 @@ def measure(table, skip, inputs, vcm):
     start = rises[rises < instants[0]][-1]
     stop = rises[rises > instants[-1]][0]
     power = average_power(time, table["power"], start, stop)
-    return max(errors), power, len(missing)
+    return max(errors), power, len(missing), odd, even
 
 
 def main(arguments=None):
@@ -152,12 +220,14 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         table = read_table(run_folder() / options.table, columns())
-        error, power, missing = measure(table, options.skip, options.inputs, options.vcm)
+        error, power, missing, odd, even = measure(table, options.skip, options.inputs, options.vcm)
     except MeasureError as problem:
         sys.exit(f"convert: {problem}")
     print(f"code_error_lsb = {error:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"missing_decisions = {missing}")
+    print(f"decision_odd_ns = {odd * 1e9:.3f}")
+    print(f"decision_even_ns = {even * 1e9:.3f}")
 
 
 if __name__ == "__main__":

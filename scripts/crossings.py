@@ -34,7 +34,7 @@ CROSSINGS = [
 ]
 
 BENCHES = ["ota_loop", "half_loop", "cm_loop", "comparator_offset", "clock_timing",
-           "switches", "residue", "startup", "trip_points", "aperture"]
+           "switches", "residue", "startup", "model"]
 
 
 def without_pinned_rows(lines):

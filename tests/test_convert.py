@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
-# test_convert.py  code alignment, decision coverage and power
+# test_convert.py  code alignment, decisions and power
 # ----------------------------------------------------------------------------
 import numpy as np
 import pytest
 
-from measure.convert import (LATENCY, LSB, STAGES, average_power, decision_instants, decisions, ideal_code,
-                             missing_decisions, words)
+from measure.convert import (LATENCY, LSB, STAGES, average_power, decision_instants, decision_times, decision_windows,
+                             decisions, ideal_code, missing_decisions, words)
 from measure.waveform import MeasureError
 
 PERIOD = 100e-9
@@ -111,3 +111,93 @@ def test_decisions_read_each_stage_at_its_own_edge():
                                 0.9)
     assert by_stage == [{0}] * STAGES
     assert flash == {0}
+
+
+# ------------------------------------------------------------------ decision times
+
+def decision_run(odd_delays, even_delays, cycles=14, step=0.02e-9):
+    """Every bit toggles in every cycle n, odd bits and the flash at fall n + odd_delays[n % len],
+    even bits at fall n + even_delays[n % len]."""
+    time = np.arange(0, PERIOD * cycles, step)
+    rises = np.arange(cycles) * PERIOD
+    falls = rises + PERIOD / 2
+    table = {"time": time}
+
+    def toggling(delays):
+        edges = [fall + delays[index % len(delays)] for index, fall in enumerate(falls[:-1])]
+        levels = np.zeros_like(time)
+        for number, edge in enumerate(edges):
+            levels[time >= edge] = 1.8 * ((number + 1) % 2)
+        return levels
+
+    for stage in range(1, STAGES + 1):
+        delays = odd_delays if stage % 2 else even_delays
+        table[f"v(h{stage})"] = toggling(delays)
+        table[f"v(l{stage})"] = 1.8 - toggling(delays)
+    for index in range(1, 4):
+        table[f"v(f{index})"] = toggling(odd_delays)
+    instants = rises[1:4] + 48e-9
+    return time, table, rises, falls, instants
+
+
+def test_decision_windows_use_the_capture_edges():
+    rises = np.arange(10) * PERIOD
+    falls = rises + PERIOD / 2
+    windows = np.array(decision_windows(rises, falls, 2 * PERIOD + 48e-9)) / PERIOD
+    assert np.allclose(windows[0], [2.0, 2.5, 3.0])
+    assert np.allclose(windows[1], [2.5, 2.5, 3.5])
+    assert np.allclose(windows[4], [4.0, 4.5, 5.0])
+    assert np.allclose(windows[5], [4.5, 4.5, 5.5])
+    assert np.allclose(windows[6], [5.0, 5.5, 6.0])
+
+
+def test_decision_times_of_a_known_run():
+    time, table, rises, falls, instants = decision_run([1.5e-9], [47e-9])
+    odd, even = decision_times(time, table, rises, falls, instants, 0.9)
+    assert odd == pytest.approx(1.5e-9, abs=0.05e-9)
+    assert even == pytest.approx(47e-9, abs=0.05e-9)
+
+
+def test_early_odd_decision_reads_negative():
+    time, table, rises, falls, instants = decision_run([-0.8e-9], [47e-9])
+    odd, _ = decision_times(time, table, rises, falls, instants, 0.9)
+    assert odd == pytest.approx(-0.8e-9, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("odd_delays, even_delays", [([1.2e-9, 2.7e-9], [46e-9, 48.5e-9]),
+                                                     ([2.7e-9, 1.2e-9], [48.5e-9, 46e-9])])
+def test_decision_times_take_the_worst_cycle(odd_delays, even_delays):
+    time, table, rises, falls, instants = decision_run(odd_delays, even_delays)
+    odd, even = decision_times(time, table, rises, falls, instants, 0.9)
+    assert odd == pytest.approx(2.7e-9, abs=0.05e-9)
+    assert even == pytest.approx(48.5e-9, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("late", ["v(h3)", "v(f2)", "v(l4)"])
+def test_decision_times_take_the_worst_bit(late):
+    time, table, rises, falls, instants = decision_run([1.5e-9], [47e-9])
+    slow = decision_run([3.5e-9], [49e-9])[1]
+    table[late] = slow[late]
+    odd, even = decision_times(time, table, rises, falls, instants, 0.9)
+    if late == "v(l4)":
+        assert odd == pytest.approx(1.5e-9, abs=0.05e-9)
+        assert even == pytest.approx(49e-9, abs=0.05e-9)
+    else:
+        assert odd == pytest.approx(3.5e-9, abs=0.05e-9)
+        assert even == pytest.approx(47e-9, abs=0.05e-9)
+
+
+def test_decision_times_without_a_column_fail():
+    time, table, rises, falls, instants = decision_run([1.5e-9], [47e-9])
+    del table["v(f3)"]
+    with pytest.raises(MeasureError):
+        decision_times(time, table, rises, falls, instants, 0.9)
+
+
+def test_decision_times_without_any_change_fail():
+    time, table, rises, falls, instants = decision_run([1.5e-9], [47e-9])
+    for stage in (2, 4, 6):
+        table[f"v(h{stage})"] = np.zeros_like(time)
+        table[f"v(l{stage})"] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        decision_times(time, table, rises, falls, instants, 0.9)

@@ -180,7 +180,10 @@ below.
 | `make extract` | Magic's extraction of the four drawn cells (`signoff extract layout/extract.toml`), fingers joined into build/merged |
 | `make layout_picture` | doc/mdac_full_layout.png from the drawn mdac_full |
 | `make tables` | gm/ID, fT and inverter delay tables in build/tables |
-| `make rtl`, `make test` | the correction logic for d_cosim, and the tests of the measurements |
+| `make rtl`, `make test` | the correction logic for d_cosim, the model and its testbenches, and the tests of the measurements |
+| `make logic_bench`, `make logic_reset` | the self-checking bench of the correction logic around the model, and its Icarus reset test |
+| `make flow` | the correction logic through the stock OpenROAD flow (scripts/flow.sh), with its slack and routing figures |
+| `make plots` | the datasheet's curves in doc/ from the typical-corner run folders of the last sign-off run |
 | `make crossings` | the block benches at the six corner crossings, outside CI, into doc/crossings_table.rst |
 | `make mismatch` | the MDAC ratio and offset and the in-place trip points with 30 mismatch samples, outside CI |
 
@@ -191,10 +194,12 @@ below.
 | cells/ | one SPICE file a block, sizes explained beside the devices |
 | layout/ | the gdstk script that draws the stage-1 MDAC, its picture script, and the configuration that `make extract` reads |
 | benches/ | ngspice decks, one a bench of signoff/clockpipe.toml, and sources.inc, the bench sources |
-| measure/ | Python measurements that the decks' post scripts run |
-| rtl/ | correction logic and its d_cosim wrapper |
-| scripts/ | gm/ID and delay table generators, the crossings run, the finger merge of the extraction |
+| measure/ | Python measurements that the decks' post scripts run, and the model and model_match command benches |
+| rtl/ | correction logic, its d_cosim wrapper, and the real-number model of the pipeline |
+| tb/ | the model's testbenches, the logic's self-checking bench and its reset test |
+| flow/ | the flow's settings and constraints for the correction logic |
+| scripts/ | gm/ID and delay table generators, the crossings run, the finger merge of the extraction, the flow script, the datasheet's plots |
 | signoff/ | configurations, the copies of the locked limits, pending list |
 | long/ | the configuration of the mismatch runs, outside CI |
 | tests/ | tests of the measurements, planted faults under tests/faults |
-| doc/ | design review table, design notes, crossing table, layout picture |
+| doc/ | datasheet, design review table, design notes, crossing table, datasheet curves, layout picture |
