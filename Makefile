@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all tables test check signoff convert crossings mismatch plots clean
+.PHONY: all tables test check signoff convert crossings mismatch model_long plots clean
 all: tables rtl
 
 include mk/rtl.mk mk/flow.mk
@@ -76,6 +76,10 @@ doc/mdac_full_layout.png: layout/mdac_full_picture.py build/gds/mdac_full.gds
 
 clean:
 	rm -rf build
+
+# the model's longer records at every corner, outside CI
+model_long: rtl extract
+	signoff sim long/model.toml model_long
 
 # datasheet curves from the typical-corner run folders of the last sign-off run
 plots:

@@ -504,6 +504,17 @@ The model bench also prints the trip_error and aperture_skew figures of its
 own runs, so the separate trip_points and aperture benches were dropped
 from CI and those two rows read the model bench.
 
+The first whole run placed the model header ahead of each deck, as a
+title-line include. The decks' own default `.param vdd = 1.8` then came
+last and won, so every block deck of the model bench ran at 1.8 V at every
+corner: the aperture skew read 0.533 ns at ss_cold against 0.713 ns from
+the same deck run by signoff, and model_match 1.79 mV. The header and cells
+now go just ahead of each deck's control block, after its defaults, and
+the model bench refuses a run whose supply is not the corner's. The reruns
+at ss_cold, ss_hot and ff_hot (signoff sim of model and model_match,
+2026-12-23) gave the aperture figures of the aperture deck run by signoff
+and a model match of 1.36 mV at ss_cold.
+
 10.2 Noise analysis in ngspice
 ------------------------------
 
@@ -524,8 +535,10 @@ the balanced point, from 1 MHz (above the corner of the bench's 1 GOhm DC
 paths) to 10 GHz, referred to the input through the gain of 2 of each
 stage. A kit high-resistance poly resistor on 1 pF in the same deck must
 hold sqrt(kT/C) within 10 %, or the bench fails. At tt it held 64.10 uV
-against 64.16 uV, and the estimate of the sampled noise was 298 uV rms at
-the input.
+against 64.16 uV, and the estimate of the sampled noise was 288 uV rms at
+the input: 117 uV held on the stage-1 capacitors, 433 uV at the stage-1
+output in amplification, 177 and 489 uV for the half stage (whole run of
+2026-12-23).
 
 10.3 Threshold sweep at the full-scale input
 --------------------------------------------
@@ -575,3 +588,60 @@ gap. The clock is entered with an even split although CLKD is low for
 51.8 to 52.4 ns, which leaves the odd-stage captures less time than they
 have. The reset input is bounded at 20 ns from the pin, which sets the
 worst setup path.
+
+12 Run time after the model
+===========================
+
+With the model bench running the aperture and trip-point decks for its own
+parameters, and those two benches gone from CI, the whole `make signoff` of
+2026-12-23 took 38.1 minutes and 207 CPU-minutes on 8 cores: 25.6 minutes
+for every row and 12.5 for the three planted faults, which signoff runs
+after the rows. The model bench runs its six decks three at a time and
+took 11 to 12 minutes a corner under load, set by the aperture deck; the
+model fault reruns it at tt, and that run is the tail of the whole run.
+
+The `.ci/run` on a clean clone of 2026-12-23 (commit ac546e4), on an idle
+machine, took 30.6 minutes and 195 CPU-minutes: 24.1 minutes for the rows
+and 5.7 for the faults of signoff/clockpipe.toml, with signoff/mdac_full.toml
+beside it.
+
+10.4 Longer model records
+-------------------------
+
+The make target model_long (long/model.toml, outside CI) runs the model
+bench with a 2^16-sample coherent sine histogram, every comparator at its
+in-place error plus 3 sigma and the measured ratios without draws, and a
+2^14-point spectrum. Its run of 2026-12-23 took 11.1 minutes for the four
+corners side by side and met every row of the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - DNL of the sine histogram (LSB)
+     - 0.182
+     - 0.201
+     - 0.189
+     - 0.170
+   * - INL of the sine histogram (LSB)
+     - 0.138
+     - 0.201
+     - 0.127
+     - 0.154
+   * - SNDR, 2^14 points (dB)
+     - 49.82
+     - 49.73
+     - 49.79
+     - 49.76
+   * - SFDR, 2^14 points (dB)
+     - 68.1
+     - 68.3
+     - 67.5
+     - 68.1
+
+The sine histogram reads lower DNL than the CI ramp, which takes the worst
+of eight draws of the capacitor ratios.

@@ -30,11 +30,11 @@ set_load 0.02 [all_outputs]
 # the flash are captured at the next CLKD rise, even stages at the next fall.
 # The worst settling on the transistors was 0.966 ns for odd stages and the
 # flash and 50.281 ns for even stages, both at ss_cold, against 0.454 ns and
-# 50.084 ns at ff_hot (signoff sim signoff/clockpipe.toml convert --corner
-# ss_cold, and --corner ff_hot, 2026-12-23). The late bound adds 4 ns and
-# rounds up to half a nanosecond. Of that, 3 ns is the longest non-overlap gap,
-# within which a decision at 1 mV overdrive must finish, and 1 ns covers the
-# corners not run and the wire into the logic.
+# 50.084 ns at ff_hot (convert at the four corners, clean-clone CI run of
+# 2026-12-23). The late bound adds 4 ns and rounds up to half a nanosecond.
+# Of that, 3 ns is the longest non-overlap gap, within which a decision at
+# 1 mV overdrive must finish, and 1 ns covers the crossings and the wire
+# into the logic.
 # Odd-stage bits can move as soon as P1E falls, up to 0.72 ns before CLKD in
 # the same runs, so their early bound is -1 ns. Even-stage bits are held
 # until just before the CLKD rise, and the fall itself is their early bound.

@@ -46,6 +46,14 @@ SINE_AMPLITUDE = 0.99 * VREF
 SAMPLE_RATE = 10e6
 DRAWS = 8
 
+# longer records, outside CI: a sine histogram of 2^16 samples and a
+# spectrum of 2^14 points, both coherent
+LONG_HISTOGRAM_SAMPLES = 65536
+LONG_HISTOGRAM_CYCLES = 4099
+LONG_HISTOGRAM_AMPLITUDE = 1.02 * VREF
+LONG_SPECTRUM_SAMPLES = 16384
+LONG_SPECTRUM_CYCLES = 8111
+
 
 # ------------------------------------------------------------------ block simulations
 def pwl(levels, sign):
@@ -278,11 +286,25 @@ def ramp_inputs():
     return vin, np.zeros_like(vin)
 
 
-def sine_inputs():
-    index = np.arange(SINE_SAMPLES)
-    phase = 2 * np.pi * SINE_CYCLES * index / SINE_SAMPLES
-    frequency = SINE_CYCLES / SINE_SAMPLES * SAMPLE_RATE
-    return SINE_AMPLITUDE * np.sin(phase), SINE_AMPLITUDE * 2 * np.pi * frequency * np.cos(phase)
+def sine_inputs(samples=SINE_SAMPLES, cycles=SINE_CYCLES, amplitude=SINE_AMPLITUDE):
+    index = np.arange(samples)
+    phase = 2 * np.pi * cycles * index / samples
+    frequency = cycles / samples * SAMPLE_RATE
+    return amplitude * np.sin(phase), amplitude * 2 * np.pi * frequency * np.cos(phase)
+
+
+def long_figures(measured, options, folder):
+    """A sine histogram over 2^16 samples, comparators at 3 sigma and the
+    measured ratios, and a 2^14-point spectrum, each printed as it came."""
+    offsets = three_sigma_offsets(measured, options.comparator_sigma_mv * 1e-3)
+    vin, slope = sine_inputs(LONG_HISTOGRAM_SAMPLES, LONG_HISTOGRAM_CYCLES, LONG_HISTOGRAM_AMPLITUDE)
+    found = convert(folder, "long_histogram", parameters(measured, offsets), vin, slope, options.seed)
+    histogram = codes.sine_linearity(found)
+    vin, slope = sine_inputs(LONG_SPECTRUM_SAMPLES, LONG_SPECTRUM_CYCLES)
+    found = convert(folder, "long_spectrum", parameters(measured), vin, slope, options.seed)
+    spectrum = codes.spectrum(found, LONG_SPECTRUM_CYCLES)
+    return [f"dnl_sine_lsb = {histogram.dnl_lsb:.4f}", f"inl_sine_lsb = {histogram.inl_lsb:.4f}",
+            f"sndr_long_db = {spectrum.sndr_db:.3f}", f"sfdr_long_db = {spectrum.sfdr_db:.3f}"]
 
 
 def model_figures(measured, options):
@@ -321,6 +343,9 @@ def model_figures(measured, options):
     (folder / "threshold.params").write_text(parameters(measured, noise=False))
     log = vvp("model_threshold_tb", folder, "+model_params=threshold.params")
     limit = printed(log, "threshold_limit_mv")
+    lines += [line for line in log.splitlines() if line.strip()[:1] in "-0123456789" or "error_mv" in line]
+    if options.long:
+        lines += long_figures(measured, options, folder)
     return worst_dnl, worst_inl, spectra, limit, lines
 
 
@@ -338,6 +363,7 @@ def report(measured, lines):
     print(f"aperture skew used {measured['skew'] * 1e9:+.4f} ns")
     print(f"trip_error_mv = {measured['trip_worst']:.3f}")
     print(f"aperture_skew_ns = {measured['aperture_worst']:.4f}")
+    print("sampled noise below: an estimate from .noise, added to the model as a seeded draw")
     print(f"noise_uv = {measured['noise'] * 1e6:.2f}")
 
 
@@ -350,6 +376,7 @@ def main(arguments=None):
     parser.add_argument("--half-ratio-sigma-pct", type=float, required=True,
                         help="half-stage effective Cs/Cf sigma of the mismatch run")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--long", action="store_true", help="also the longer records, outside CI")
     options = parser.parse_args(arguments)
     try:
         temperature = float(environment("SIGNOFF_TEMP"))

@@ -1,0 +1,581 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  clockpipe 8-bit 10 MS/s pipelined ADC
+.. ----------------------------------------------------------------------------
+
+====================================================
+clockpipe: 8-bit, 10 MS/s pipelined ADC on SKY130
+====================================================
+
+1 Description
+=============
+
+clockpipe is an 8-bit, 10 MS/s pipelined analog-to-digital converter for a
+SKY130 microcontroller, built on the kit's 1.8 V devices only. Six 1.5-bit
+stages and a 2-bit flash resolve 14 raw bits, and a correction logic adds
+them into the 8-bit output word. There is no front-end sample-and-hold. The
+stage-1 MDAC samples the input on its capacitors by bottom-plate sampling,
+and its two comparators are strobed by the complement of the same early
+phase (P1E) that opens the bottom-plate switch, so the sub-ADC and the MDAC
+take the sample together. The 1.5-bit redundancy of +-200 mV at each
+threshold absorbs the remaining skew, the comparator offsets and the
+threshold errors.
+
+Each stage is a flip-around MDAC (Cs = Cf) around a fully differential
+folded-cascode OTA with switched-capacitor common-mode feedback. Stages 2 to
+6 are one half-scaled stage used five times. The stage-1 MDAC is drawn and
+its extraction is simulated in every converter figure below.
+
+Every figure in this datasheet names the run that made it and its source:
+the model (m), the schematic (s), or the extracted stage-1 layout inside
+schematic blocks (x).
+
+2 Ports
+=======
+
+The analog top level (cells/clockpipe.spice) and the correction logic
+(rtl/clockpipe_correction.sv) have the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V, one supply
+   * - INP, INN
+     - input
+     - differential input, 1.6 Vpp full scale around 0.85 V
+   * - VREFP, VREFN, VCM
+     - input
+     - 1.25 V, 0.45 V and 0.85 V references
+   * - IBIAS
+     - input
+     - 10 uA at 10 MS/s, 20 uA at 20 MS/s
+   * - CLK
+     - input
+     - sample clock; stage 1 samples while it is high
+   * - H1..H6, L1..L6
+     - output
+     - stage decisions, code b = H + L
+   * - F1..F3
+     - output
+     - flash thermometer code
+   * - CLKD
+     - output
+     - buffered phase 1, clock of the correction logic
+   * - clkd, rst_n
+     - logic input
+     - correction logic clock and asynchronous reset, active low
+   * - h[5:0], l[5:0], f[2:0]
+     - logic input
+     - stage and flash decisions
+   * - dout[7:0]
+     - logic output
+     - output word, offset binary
+
+3 Operating conditions
+======================
+
+The converter is specified over the conditions below. The four sign-off
+corners and the six crossings of section 8 cover their ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - supply
+     - 1.7 to 1.9 V
+   * - temperature
+     - -40 to 85 C
+   * - full scale
+     - 1.6 Vpp differential (+-0.4 V per side), LSB 6.25 mV
+   * - references
+     - VREFP 1.25 V, VREFN 0.45 V (Vref 0.8 V differential), VCM 0.85 V, each through 20 Ohm
+   * - bias current
+     - 10 uA at 10 MS/s; every OTA current scales with it
+   * - sample rate
+     - 10 MS/s (20 MS/s at 20 uA, stretch)
+
+4 Normal operation
+==================
+
+4.1 Transfer
+------------
+
+The word is offset binary, DOUT = sum of b_k 2^(7-k) over k = 1..6, plus
+the flash code f, with b_k = H_k + L_k. With ideal stages it equals
+floor(128 (Vin/Vref + 1)), clipped to 0..255, which the self-checking bench
+of section 9 compares word by word.
+
+4.2 Timing and latency
+----------------------
+
+Stage 1 samples at the fall of P1E in cycle n, where cycle n starts at the
+n-th rise of CLKD. Odd stages and the flash decide just after a CLKD fall,
+even stages just before a CLKD rise. The correction logic captures odd
+stages and the flash on the rise of CLKD and even stages on its fall, and
+holds the word of the sample of cycle n on DOUT from CLKD rise n + 5 to rise
+n + 6. The decision times measured on the transistors set the logic's input
+delays (section 9).
+
+The decision times below are the latest settling of any stage or flash bit
+after the CLKD fall that starts its decision, over the 16 judged samples of
+the convert bench (x, the `.ci/run` of section 4.3). Even stages are
+counted from the CLKD fall half a cycle before the rise that they precede.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - odd stages and flash, after the CLKD fall (ns)
+     - 0.620
+     - 0.966
+     - 0.837
+     - 0.454
+   * - even stages, after the CLKD fall before (ns)
+     - 50.141
+     - 50.281
+     - 50.220
+     - 50.084
+   * - latency, sample to word (CLKD cycles)
+     - 5
+     - 5
+     - 5
+     - 5
+
+4.3 Performance at typical
+--------------------------
+
+The table gives the converter at tt (1.8 V, 25 C, 10 MS/s) in the
+`.ci/run` on a clean clone of 2026-12-23 (commit ac546e4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Source
+   * - stage-1 residue error at 10 MS/s (% of full scale)
+     - at most 0.3
+     - 0.093
+     - x
+   * - stage-1 residue error at 20 MS/s (% of full scale, stretch)
+     - at most 0.3
+     - 0.071
+     - x
+   * - stage-1 OTA DC gain over +-0.4 V per side (dB)
+     - at least 63
+     - 91.5
+     - x
+   * - stage-1 loop phase margin (degrees)
+     - at least 60
+     - 73.0
+     - x
+   * - largest code error over 16 DC inputs (LSB)
+     - at most 1
+     - 0.028
+     - x
+   * - power from supply, references and bias (mW)
+     - at most 5
+     - 4.06
+     - x
+   * - DNL (LSB)
+     - within 0.5
+     - 0.378
+     - m
+   * - INL (LSB)
+     - within 1
+     - 0.424
+     - m
+   * - SNDR at 4.978 MHz (dB)
+     - at least 46
+     - 49.80
+     - m
+   * - SFDR at 4.978 MHz (dB, stretch)
+     - at least 58
+     - 68.5
+     - m
+   * - sampled noise at the input, estimate from .noise (uV rms)
+     -
+     - 288
+     - m
+   * - model against the extracted stage-1 residue, 33 inputs (mV)
+     - at most 2
+     - 0.255
+     - m, x
+
+5 Corners
+=========
+
+Every row is judged at the four sign-off corners: tt (1.8 V, 25 C), ss_cold
+(ss, 1.7 V, -40 C, high R and C), ss_hot (ss, 1.7 V, 85 C, high R and C) and
+ff_hot (ff, 1.9 V, 85 C, low R and C). The table gives each figure of
+the `.ci/run` on a clean clone of 2026-12-23 (commit ac546e4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - stage-1 residue error, 10 MS/s (% FS), x
+     - at most 0.3
+     - 0.093
+     - 0.137
+     - 0.065
+     - 0.114
+   * - stage-1 residue error, 20 MS/s (% FS, stretch), x
+     - at most 0.3
+     - 0.071
+     - 0.121
+     - 0.203
+     - 0.087
+   * - OTA DC gain (dB), x
+     - at least 63
+     - 91.5
+     - 85.9
+     - 77.8
+     - 90.7
+   * - stage-1 loop phase margin (degrees), x
+     - at least 60
+     - 73.0
+     - 72.3
+     - 74.1
+     - 73.2
+   * - half-stage loop phase margin, both loads (degrees), s
+     - at least 60
+     - 78.6
+     - 80.3
+     - 80.7
+     - 78.4
+   * - common-mode loop phase margin, full and half (degrees), x and s
+     - at least 45
+     - 94.5
+     - 95.4
+     - 95.3
+     - 93.8
+   * - start-up from a supply ramp (cycles), x
+     - at most 20
+     - 2
+     - 2
+     - 2
+     - 2
+   * - largest code error, 16 inputs (LSB), x
+     - at most 1
+     - 0.028
+     - 0.106
+     - 0.025
+     - 0.019
+   * - stage and flash codes never seen, x
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - in-place trip-point error, 15 comparators (mV), x
+     - at most 20
+     - 10.7
+     - 9.6
+     - 8.0
+     - 10.7
+   * - comparator to MDAC aperture skew (ns), x
+     - at most 0.5
+     - 0.388
+     - 0.713
+     - 0.649
+     - 0.331
+   * - input switch resistance (Ohm), s
+     - at most 150
+     - 65.7
+     - 127.6
+     - 94.5
+     - 51.5
+   * - stage-to-stage switch resistance (Ohm), s
+     - at most 1500
+     - 645
+     - 1244
+     - 928
+     - 504
+   * - shortest non-overlap gap (ns), s
+     - 1.5 to 3
+     - 2.16
+     - 2.66
+     - 2.87
+     - 1.86
+   * - early-phase lead (ns), s
+     - 0.3 to 0.6
+     - 0.433
+     - 0.468
+     - 0.563
+     - 0.396
+   * - DNL (LSB), m
+     - within 0.5
+     - 0.378
+     - 0.377
+     - 0.404
+     - 0.353
+   * - INL (LSB), m
+     - within 1
+     - 0.424
+     - 0.493
+     - 0.401
+     - 0.417
+   * - SNDR (dB), m
+     - at least 46
+     - 49.80
+     - 49.71
+     - 49.76
+     - 49.74
+   * - SNDR without the noise estimate (dB), m
+     -
+     - 49.93
+     - 49.84
+     - 49.90
+     - 49.90
+   * - SFDR (dB, stretch), m
+     - at least 58
+     - 68.5
+     - 67.8
+     - 68.3
+     - 68.7
+   * - sampled noise at the input, estimate from .noise (uV rms), m
+     -
+     - 288
+     - 260
+     - 310
+     - 330
+   * - threshold error that still gives every code (mV), m
+     - 180 to 220
+     - 195
+     - 195
+     - 195
+     - 195
+   * - model against the extracted residue, 33 inputs (mV), m and x
+     - at most 2
+     - 0.255
+     - 1.358
+     - 0.203
+     - 0.149
+
+The fast and cold crossing (ff, 1.9 V, -40 C, low R and C) is held by four
+rows at ff_hot with the temperature at -40 C: non-overlap gap 1.575 ns,
+early-phase lead 0.318 ns, stage-1 residue error 0.126 % and stage-2
+residue error 0.191 % (x). At ss_cold the model's residue lies above the
+extracted stage's by up to 1.36 mV at the top of each decision segment,
+where the OTA's gain falls at the larger output swing of the cold corner.
+The model holds one gain for the whole swing.
+
+6 Model
+=======
+
+The real-number model (rtl/clockpipe_model.sv) is written as the stage
+equations. Each stage decides H = Vin > Vref/4 + eH and L = Vin > -Vref/4 +
+eL, D = H + L - 1, and its residue is
+
+    Vout = (1 - e_s) ((1 + r) Vin - D r Vref) / (1 + (1 + r + p)/A) + Vos
+
+with r = Cs/Cf, p the summing-node parasitic over Cf, A the OTA DC gain,
+e_s the settling error and Vos the output offset. The stage-1 comparators
+see Vin + t_a dVin/dt, t_a being the aperture skew. The sampled noise is an
+estimate from .noise, added at the input as a seeded normal draw.
+
+At each corner the model bench runs its own block decks for every
+parameter (design notes 10.1): the residue at eight inputs (r, the
+closed-loop gain and Vos of stage 1 and the half stage), the two OTA loops
+(A and the amplify-phase noise), the sampling networks (sampled noise), the
+in-place trip points (eH, eL and the flash errors) and the aperture bench
+(t_a). The spreads come from the mismatch runs: comparator offset sigma
+6.48 mV and effective Cs/Cf sigma 0.228 % (stage 1) and 0.286 % (half
+stage). For DNL and INL every comparator sits at its in-place error plus
+3 sigma on the side of that error, and the ratios of the six stages are
+drawn eight times from their measured spreads with fixed seeds, the worst
+draw being reported. DNL and INL come from a slow ramp of 80 samples a
+code, SNDR and SFDR from a coherent 4096-point sine of 2039 cycles
+(4.978 MHz) at 0.99 of full scale.
+
+Longer records run outside CI as the make target model_long (run of
+2026-12-23, m): a 2^16-sample sine histogram with the comparators at 3
+sigma gives DNL of at most 0.201 LSB and INL of at most 0.201 LSB over the
+four corners, and a 2^14-point spectrum gives SNDR of at least 49.73 dB and
+SFDR of at least 67.5 dB (design notes 10.4).
+
+The model's threshold-error sweep moves both thresholds of stages 1 and 2
+by the same error and runs a ramp at 16 points a code. With the corner's
+parameters every code holds and every residue stays within +-Vref (or
+within the peak that a full-scale input reaches at zero error) up to
+195 mV at every corner. At 200 mV the residue leaves that range, and at
+210 mV codes go missing, as the 1.5-bit redundancy of Vref/4 (200 mV)
+predicts.
+
+7 Mismatch
+==========
+
+The mismatch rows run on the schematic at tt with 30 fixed-seed samples.
+The comparator offset runs in CI; the MDAC and in-place trip-point runs are
+the make target mismatch, outside CI, because of their run time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Run
+   * - comparator offset sigma at +Vref/4 (mV)
+     - at most 20
+     - 6.48
+     - comparator_offset, 30 samples at tt, in CI
+   * - stage-1 effective Cs/Cf sigma (%)
+     - at most 0.13
+     - 0.228, unmet
+     - mismatch_mdac, 2026-12-23
+   * - half-stage effective Cs/Cf sigma (%)
+     - at most 0.26
+     - 0.286, unmet
+     - mismatch_mdac, 2026-12-23
+   * - stage-1 MDAC offset at its input, mean +-3 sigma (mV)
+     - within 10
+     - -8.6 to +9.4
+     - mismatch_mdac, 2026-12-23
+   * - half-stage MDAC offset at its input, mean +-3 sigma (mV)
+     - within 10
+     - -11.4 to +13.3, unmet
+     - mismatch_mdac, 2026-12-23
+   * - worst in-place trip-point error, mean + 3 sigma (mV)
+     - at most 80
+     - 32.7
+     - mismatch_trips, before the bias and clock repairs, not repeated
+
+The capacitor-ratio rows were set so that 3 sigma of the ratio error moves
+a stage-1 transition by at most 0.25 LSB. The model takes the measured
+spreads instead, and its DNL, at most 0.404 LSB over the corners with
+every comparator at 3 sigma, meets the specification with them.
+
+8 Crossings
+===========
+
+Every block bench ran once at the six crossings that the specification's
+ranges allow (ff at 1.7 V and 85 C; ff at 1.9 V and -40 C; ss at 1.7 V and
+-40 C with low R and C; ff at 1.9 V and 85 C with high R and C; tt with high
+and with low R and C). doc/crossings_table.rst holds every figure. Every
+figure met its row except the aperture skew, 0.629 ns at ss, 1.7 V, -40 C
+with low R and C. The fast and cold crossing is held in CI by four rows at
+ff_hot with the temperature at -40 C.
+
+9 Correction logic
+==================
+
+The correction logic is checked around the model and goes through the
+kit's stock OpenROAD flow (sky130hd, slow and fast corners with a 5 %
+derate, clock at 100 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - words that differ from the ideal quantiser, self-checking bench
+     - 0
+     - 0
+   * - words compared
+     - at least 1000
+     - 4098
+   * - unknown output bits after reset, Icarus
+     - 0
+     - 0
+   * - worst setup slack, slow and fast corners, 5 % derate (ns)
+     - at least 0
+     - 18.60
+   * - worst hold slack, slow and fast corners, 5 % derate (ns)
+     - at least 0
+     - 0.144
+   * - detailed-routing violations
+     - 0
+     - 0
+
+The self-checking bench drives the correction logic from the model with
+ideal MDACs and seeded comparator threshold errors of up to +-150 mV, which
+digital correction must remove exactly, over 4096 seeded inputs and both
+ends of the range. The flow's input delays come from the decision times of
+section 4.2 plus 4 ns, and the word is read on the CLKD fall with a 10 ns
+budget for the receiving register. The worst setup path is the reset
+release, bounded at 20 ns.
+
+10 Rows not met
+===============
+
+The rows below stand in signoff/pending with their best figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure
+     - Attempts and reason
+   * - aperture_skew (x)
+     - at most 0.5 ns
+     - 0.713 ns at ss_cold, 0.649 ns at ss_hot, 0.629 ns at ss, 1.7 V, -40 C, low R and C
+     - three switch, driver and replica-strobe attempts, each of which cost residue error or failed at
+       ss_cold (design notes 1.2); the model takes the measured skew and meets SNDR with it
+   * - stage-1 effective Cs/Cf sigma (s)
+     - at most 0.13 %
+     - 0.228 %
+     - three times the MIM-only spread; the rest follows OTA mismatch (design notes 7.1)
+   * - half-stage effective Cs/Cf sigma (s)
+     - at most 0.26 %
+     - 0.286 %
+     - as above
+   * - half-stage MDAC offset (s)
+     - within 10 mV
+     - -11.4 to +13.3 mV
+     - 4.1 mV sigma of half-OTA offset at its input (design notes 7.2)
+
+The three mismatch rows are the project's own budgets under the
+specification's rows and are not yet backed by three recorded attempts.
+CI also takes longer than the 30 minutes it aims at (README, section 2).
+
+11 Curves
+=========
+
+The curves below are drawn by scripts/plots.py (`make plots`) from the
+typical-corner run folders of the whole `make signoff` of 2026-12-23, whose
+figures at tt equal those of the `.ci/run` on a clean clone of the same day
+(commit ac546e4).
+
+.. figure:: residue_transfer.png
+
+   Stage-1 residue and its error at the 33 inputs of the residue bench,
+   extracted, tt, 10 MS/s (x).
+
+.. figure:: ota_loop_gain.png
+
+   Stage-1 OTA loop gain and phase in its feedback network with the next
+   stage as load, balanced output, extracted, tt (x).
+
+.. figure:: linearity.png
+
+   DNL and INL of the model's histogram at tt, comparators at their
+   in-place error plus 3 sigma, worst of the eight ratio draws (m).
+
+.. figure:: spectrum.png
+
+   Output spectrum of the model at tt for a 4.978 MHz input at 0.99 of full
+   scale, with the sampled-noise estimate from .noise (m).
+
+.. figure:: mdac_full_layout.png
+
+   Drawn stage-1 MDAC (layout/mdac_full.py, picture by
+   layout/mdac_full_picture.py).

@@ -58,22 +58,22 @@ after each settles, and forms DOUT = sum of b_k 2^(7-k) over k = 1..6, plus f.
 The stage-1 MDAC is drawn (layout/mdac_full.py, picture in
 doc/mdac_full_layout.png). Its OTA, its CMFB and its network of capacitors,
 switches and decode are drawn leaves, and mdac_full joins them. In the
-`.ci/run` on a clean clone of 2026-12-23, signoff/mdac_full.toml ended in
-SIGNOFF PASS: the drawn block was clean in KLayout and Magic DRC, matched
-its schematic in netgen LVS (113 devices, 25 ports, 45,916 um2, 3.23 pF of
-extracted wiring), met its residue row at the four corners, and the planted
-layout fault was caught by LVS. Every
-bench simulates the extracted stage-1 cells: Magic's extraction, with the
+`.ci/run` on a clean clone of 2026-12-23 (commit ac546e4),
+signoff/mdac_full.toml ended in SIGNOFF PASS: the drawn block was clean in
+KLayout and Magic DRC, matched its schematic in netgen LVS (113 devices, 25
+ports, 45,916 um2, 3.23 pF of extracted wiring), met its residue row at the
+four corners, and the planted layout fault was caught by LVS. Every bench
+simulates the extracted stage-1 cells: Magic's extraction, with the
 parallel fingers of each transistor joined as one instance
 (scripts/merge_fingers.py) and every wire capacitance kept. A figure marked
 x comes from a bench with the extracted stage-1 cells, s from the schematic
-alone.
+alone, and m from the model.
 
-The table gives the figures of that `.ci/run` on a clean clone (corners
-tt: 1.8 V, 25 C; ss_cold: 1.7 V, -40 C; ss_hot: 1.7 V, 85 C; ff_hot:
-1.9 V, 85 C), which ended in SIGNOFF OPEN for signoff/clockpipe.toml with
-only the rows of signoff/pending open. A whole `make signoff` on the working
-tree earlier that day gave the same figures wherever both gave one.
+The table gives the figures of that `.ci/run` (corners tt: 1.8 V, 25 C;
+ss_cold: 1.7 V, -40 C; ss_hot: 1.7 V, 85 C; ff_hot: 1.9 V, 85 C), which
+ended in SIGNOFF OPEN for signoff/clockpipe.toml with only the aperture
+skew row of signoff/pending open. The three planted circuit and logic
+faults of that configuration were caught.
 
 | figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -88,12 +88,22 @@ tree earlier that day gave the same figures wherever both gave one.
 | largest code error, 16 inputs (LSB), x | convert | <= 1 | 0.028 | 0.106 | 0.025 | 0.019 |
 | power (mW), x | convert | <= 5 at tt | 4.06 | | | |
 | stage and flash codes never seen, x | convert | 0 | 0 | 0 | 0 | 0 |
-| in-place trip-point error (mV), x | trip_points | <= 20 | 10.7 | 9.6 | 8.0 | 10.7 |
-| comparator to MDAC aperture skew (ns), x | aperture | <= 0.5 | 0.388 | 0.713 | 0.649 | 0.331 |
+| in-place trip-point error (mV), x | model | <= 20 | 10.7 | 9.6 | 8.0 | 10.7 |
+| comparator to MDAC aperture skew (ns), x | model | <= 0.5 | 0.388 | 0.713 | 0.649 | 0.331 |
 | input switch resistance (Ohm), s | switches | <= 150 | 65.7 | 127.6 | 94.5 | 51.5 |
 | stage-to-stage switch resistance (Ohm), s | switches | <= 1500 | 645 | 1244 | 928 | 504 |
 | shortest non-overlap gap (ns), s | clock_timing | 1.5 to 3 | 2.16 | 2.66 | 2.87 | 1.86 |
 | early-phase lead (ns), s | clock_timing | 0.3 to 0.6 | 0.433 | 0.468 | 0.563 | 0.396 |
+| DNL, comparators at 3 sigma, measured ratio spread (LSB), m | model | within 0.5 | 0.378 | 0.377 | 0.404 | 0.353 |
+| INL (LSB), m | model | within 1 | 0.424 | 0.493 | 0.401 | 0.417 |
+| SNDR near Nyquist, sampled noise estimated from .noise (dB), m | model | >= 46 | 49.80 | 49.71 | 49.76 | 49.74 |
+| SFDR near Nyquist (dB, stretch), m | model | >= 58 | 68.5 | 67.8 | 68.3 | 68.7 |
+| largest threshold error that keeps every code (mV), m | model | 180 to 220 | 195 | 195 | 195 | 195 |
+| model against the extracted stage-1 residue, 33 inputs (mV), m and x | model_match | <= 2 | 0.255 | 1.358 | 0.203 | 0.149 |
+| logic: words that differ from the ideal quantiser (of 4098) | logic_bench | 0 | 0 | | | |
+| logic: unknown output bits after reset | logic_reset | 0 | 0 | | | |
+| logic: worst setup and hold slack, slow and fast (ns) | flow | >= 0 | 18.60, 0.144 | | | |
+| logic: detailed-routing violations | flow | 0 | 0 | | | |
 
 The fast and cold crossing (ff devices, 1.9 V, -40 C, low R and C) is held
 by four rows at ff_hot with the temperature at -40 C: non-overlap gap
@@ -107,22 +117,27 @@ stage 1 extracted, table in doc/crossings_table.rst). Every figure there
 meets its row except the aperture skew, 0.629 ns at ss, 1.7 V, -40 C with
 low R and C, which the aperture_skew row of signoff/pending covers.
 
+A figure marked m comes from the real-number model (rtl/clockpipe_model.sv)
+in Icarus, with every parameter taken from block decks that the model bench
+runs at the same corner with stage 1 extracted (design notes 10.1); its
+sampled noise is an estimate from .noise. doc/datasheet.rst gives the
+model's equations, its runs and its curves.
+
 The aperture skew misses its 0.5 ns budget at ss_cold and ss_hot and stands
-in signoff/pending with its attempts (design notes 1.2). In the first cut,
-on the schematic and before the bias and clock repairs, it read 0.58 ns at
-both; which of the changes since added the rest was not run apart.
-The model rows (DNL, INL, SNDR, SFDR and the model's match to the extracted
-residue), the logic rows and the flow rows are not built yet and are listed
-in signoff/pending.
+in signoff/pending, with three attempts recorded in the row's out_of_reach
+(design notes 1.2). In the first cut, on the schematic and before the bias
+and clock repairs, it read 0.58 ns at both; which of the changes since
+added the rest was not run apart. The model takes the measured skew and
+meets its SNDR row with it.
 
 ### Mismatch
 
 The mismatch rows stand in long/mismatch.toml (`make mismatch`), on the
-schematic, at tt with 30 fixed-seed samples, outside CI, because CI
-already takes longer than planned (section 3): by estimate from their
-schematic runs the MDAC run would add about 30 CPU-minutes with stage 1
-extracted and the trip-point run over 100. Their unmet rows are listed in signoff/pending under
-keys of their own. The figures below are from the runs named in the last
+schematic, at tt with 30 fixed-seed samples, outside CI. By estimate from
+their schematic runs the MDAC run would add about 30 CPU-minutes with stage
+1 extracted and the trip-point run over 100, against the 195 CPU-minutes of
+the whole CI run, which already takes its planned 30 minutes. Their unmet
+rows are listed in signoff/pending under keys of their own. The figures below are from the runs named in the last
 column.
 
 | figure | limit | result | run |
@@ -139,16 +154,16 @@ mismatch (design notes 7.1); the half-stage offset is 4.1 mV sigma at its input 
 
 ### Run time
 
-Each bench runs on one core a corner. The `.ci/run` above took 101 minutes
-on 8 cores, sharing the machine with the crossings run for most of it, and
-its children used 421 CPU-minutes; the whole `make signoff` before it took
-60.5 minutes and 356 CPU-minutes with fewer other runs beside it. CI thus
-takes about twice the planned 30 minutes even on an idle machine. In that
-`make signoff`, with the machine loaded, the benches that took more than 10
-minutes a corner were convert (16 minutes), residue (12 to 14 a run, 13
-runs across both configurations, and one more for the planted DAC-sign
-fault), aperture (12) and trip_points (11 to 12); start-up took 7 and
-half_loop up to 7 (design notes 9.1).
+Each bench runs on one core a corner, except the model and model_match
+benches, which run their block decks three at a time. The `.ci/run` above took 30.6 minutes on 8 cores, and
+its children used 195 CPU-minutes.
+The whole `make signoff` of 2026-12-23 before it took 38.1 minutes and 207
+CPU-minutes: 25.6 minutes for every row and 12.5 minutes for the three
+planted faults, which signoff runs after the rows. The benches that took
+more than 10 minutes a corner, on the loaded machine, were the model bench
+(11 to 12 minutes, set by its aperture deck) and convert (10 to 11). The
+model fault reruns the model bench at tt and is the tail of the run. CI
+still takes longer than the 30 minutes it aims at (design notes 12).
 
 ## 3 Set-up and use
 
@@ -183,6 +198,7 @@ below.
 | `make rtl`, `make test` | the correction logic for d_cosim, the model and its testbenches, and the tests of the measurements |
 | `make logic_bench`, `make logic_reset` | the self-checking bench of the correction logic around the model, and its Icarus reset test |
 | `make flow` | the correction logic through the stock OpenROAD flow (scripts/flow.sh), with its slack and routing figures |
+| `make model_long` | the model bench with a 2^16-sample sine histogram and a 2^14-point spectrum at every corner, outside CI |
 | `make plots` | the datasheet's curves in doc/ from the typical-corner run folders of the last sign-off run |
 | `make crossings` | the block benches at the six corner crossings, outside CI, into doc/crossings_table.rst |
 | `make mismatch` | the MDAC ratio and offset and the in-place trip points with 30 mismatch samples, outside CI |
@@ -200,6 +216,6 @@ below.
 | flow/ | the flow's settings and constraints for the correction logic |
 | scripts/ | gm/ID and delay table generators, the crossings run, the finger merge of the extraction, the flow script, the datasheet's plots |
 | signoff/ | configurations, the copies of the locked limits, pending list |
-| long/ | the configuration of the mismatch runs, outside CI |
+| long/ | the configurations of the mismatch runs and of the longer model records, outside CI |
 | tests/ | tests of the measurements, planted faults under tests/faults |
 | doc/ | datasheet, design review table, design notes, crossing table, datasheet curves, layout picture |
