@@ -351,6 +351,12 @@ half-OTA offset sigma. A larger input pair in ota_half, or a share of the
 signoff/pending. The rerun of 2026-12-23 read -11.4 to +13.3 mV, with a
 sigma of 4.1 mV at the input.
 
+A standard-VT input pair with longer CMC sinks in ota_half (private copy,
+2026-12-23, doc/attempts/half_offset_mismatch_1.rst) brought the offset to
+-9.05 to +9.02 mV but raised the half-stage ratio sigma to 0.307 % and cut
+the tail's headroom to about 0.15 V at tt. It was not applied: ss_cold,
+start-up, convert and the model were not run with it.
+
 7.3 Run time of the in-place trip points under mismatch
 -------------------------------------------------------
 

@@ -156,7 +156,9 @@ mismatch (design notes 7.1); the half-stage offset is 4.1 mV sigma at its input 
 
 Each bench runs on one core a corner, except the model and model_match
 benches, which run their block decks three at a time. The `.ci/run` above took 30.6 minutes on 8 cores, and
-its children used 195 CPU-minutes.
+its children used 195 CPU-minutes; the `.ci/run` of the next commit
+(9c31600, datasheet and attempt records), sharing the machine with two
+other simulations, took 35.4 minutes, with the same verdicts.
 The whole `make signoff` of 2026-12-23 before it took 38.1 minutes and 207
 CPU-minutes: 25.6 minutes for every row and 12.5 minutes for the three
 planted faults, which signoff runs after the rows. The benches that took
