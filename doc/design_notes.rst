@@ -353,8 +353,9 @@ sigma of 4.1 mV at the input.
 
 A standard-VT input pair with longer CMC sinks in ota_half (private copy,
 2026-12-23, doc/attempts/half_offset_mismatch_1.rst) brought the offset to
--9.05 to +9.02 mV but raised the half-stage ratio sigma to 0.307 % and cut
-the tail's headroom to about 0.15 V at tt. It was not applied: ss_cold,
+-9.05 to +9.02 mV but raised the half-stage ratio sigma to 0.307 %, cut
+the tail's headroom to about 0.15 V at tt, and raised the stage-2 residue
+error at 20 MS/s and ss_hot from 0.133 % to 0.597 %. It was not applied: ss_cold,
 start-up, convert and the model were not run with it.
 
 7.3 Run time of the in-place trip points under mismatch

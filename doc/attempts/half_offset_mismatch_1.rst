@@ -25,9 +25,11 @@ Result
   load is the half stage, read 0.217 % (0.228 % before) and -8.6 to
   +9.4 mV. Half-loop phase margin 80.8
   degrees at ss_hot and 79.1 at ff_hot; residue at ss_hot 0.058 % (10 MS/s),
-  0.202 % (20 MS/s).
+  0.202 % (20 MS/s), but the stage-2 residue error at 20 MS/s and ss_hot
+  rose from 0.133 % to 0.597 %, largest at the ends of the range.
 
 Outcome
-  Not applied. The tail headroom at ss_cold, start-up, convert and the
-  model were not run with the change, and it trades one unmet mismatch row
-  for a worse one.
+  Not applied. It breaks the stage-2 residue at 20 MS/s, trades one unmet
+  mismatch row for a worse one, and ss_cold, cm_loop, start-up, convert
+  and the model were not run with it. A next attempt should try the pair
+  and the CMC sinks apart, to find which one slows the 20 MS/s settling.
