@@ -23,6 +23,7 @@ import sys
 import numpy as np
 
 from . import aperture, codes, residue, trip_points
+from .loop import measure_point
 from .simulate import ROOT, check_supply, environment, printed, run_all
 from .waveform import MeasureError, read_table
 
@@ -128,12 +129,18 @@ def signed_skew(instants):
     return max(skews, key=abs)
 
 
-def quiet(function, *arguments):
-    """Run a measurement's main, keeping what it prints for the log."""
-    buffer = io.StringIO()
-    with contextlib.redirect_stdout(buffer):
-        result = function(*arguments)
-    return result, buffer.getvalue()
+def read_residue(folder, inputs, skip):
+    """Stage-1 and stage-2 points of a residue run, at the corner's supply."""
+    table = read_table(folder / "residue.txt", residue.COLUMNS)
+    check_supply(table, "residue")
+    with contextlib.redirect_stdout(io.StringIO()):
+        return residue.stages(table, inputs, skip)
+
+
+def lowest_gain_db(folder, loop):
+    """The OTA's lowest DC gain over the three operating points of a loop deck."""
+    return min(measure_point(folder / f"{loop}_{point}.txt", point, True).gain_db
+               for point in ("balanced", "positive", "negative"))
 
 
 def block_parameters(corner_temp):
@@ -150,23 +157,14 @@ def block_parameters(corner_temp):
     lines = []
 
     # stage 1 and the half stage from the residue run
-    folder, _ = runs["residue"]
-    table = read_table(folder / "residue.txt", residue.COLUMNS)
-    check_supply(table, "residue")
-    count = len(PARAMETER_INPUTS)
-    with contextlib.redirect_stdout(io.StringIO()):
-        first = residue.stage(table, "stage 1", ("v(inp)", "v(inn)"), ("v(o1p)", "v(o1n)"), "v(h1)", "v(l1)",
-                              "v(p1e)", "v(p2e)", count, skip=LEAD_IN)
-        second = residue.stage(table, "stage 2", ("v(o1p)", "v(o1n)"), ("v(o2p)", "v(o2n)"), "v(h2)", "v(l2)",
-                               "v(p2e)", "v(p1e)", count, first=first[0][0] + 1e-12)
+    first, second = read_residue(runs["residue"][0], len(PARAMETER_INPUTS), LEAD_IN)
     fits = {"stage 1": fit_stage(first), "half stage": fit_stage(second)}
 
     # OTA DC gain and amplify-phase noise from the loop decks
     gains, amplify_noise = {}, {}
     for deck, loop, key in (("ota_loop", "full", "stage 1"), ("half_loop", "stage", "half stage")):
         folder, log = runs[deck]
-        points = [residue_loop_point(folder, loop, point) for point in ("balanced", "positive", "negative")]
-        gains[key] = min(points)
+        gains[key] = lowest_gain_db(folder, loop)
         amplify_noise[key] = printed(log, f"output_noise_{loop}_uv") * 1e-6
 
     # sampled noise, and the poly resistor's own noise against sqrt(kT/C)
@@ -210,38 +208,40 @@ def block_parameters(corner_temp):
     return measured, lines
 
 
-def residue_loop_point(folder, loop, point):
-    """The OTA's DC gain in dB at one operating point of a loop deck."""
-    from .loop import measure_point
-    return measure_point(folder / f"{loop}_{point}.txt", point, True).gain_db
-
-
 # ------------------------------------------------------------------ parameter files
-def parameters(measured, offsets=None, ratios=None, noise=True, vref=VREF):
-    """Model parameter text; offsets adds to the threshold errors, ratios replaces the ratios."""
-    offsets = offsets or {}
-    lines = [f"vref {vref:.6g}",
-             f"noise_rms {measured['noise'] if noise else 0:.6e}",
-             f"aperture_skew {measured['skew']:.6e}"]
-    for stage in range(1, 7):
-        block = "stage 1" if stage == 1 else "half stage"
-        ratio, gain_factor, offset = measured["fits"][block]
-        gain_db = measured["gains"][block]
-        if ratios:
-            ratio = ratios[stage - 1]
-        settle = settle_error(gain_factor, measured["fits"][block][0], gain_db)
-        high = measured["errors"][f"{block} H"] + offsets.get((stage, "H"), 0)
-        low = measured["errors"][f"{block} L"] + offsets.get((stage, "L"), 0)
+def parameter_text(stages, flash, noise, skew, vref=VREF):
+    """The model's parameter file: stages holds six (ratio, gain in V/V, settle,
+    offset, threshold_high, threshold_low), flash the low, mid and high errors."""
+    lines = [f"vref {vref:.6g}", f"noise_rms {noise:.6e}", f"aperture_skew {skew:.6e}"]
+    for stage, (ratio, gain, settle, offset, high, low) in enumerate(stages, start=1):
         lines += [f"stage{stage}.ratio {ratio:.8f}",
                   f"stage{stage}.parasitic 0",
-                  f"stage{stage}.gain {10 ** (gain_db / 20):.6e}",
+                  f"stage{stage}.gain {gain:.6e}",
                   f"stage{stage}.settle {settle:.6e}",
                   f"stage{stage}.offset {offset:.6e}",
                   f"stage{stage}.threshold_high {high:.6e}",
                   f"stage{stage}.threshold_low {low:.6e}"]
-    for key, name in (("low", "flash F1"), ("mid", "flash F2"), ("high", "flash F3")):
-        lines.append(f"flash.threshold_{key} {measured['errors'][name] + offsets.get((7, key), 0):.6e}")
+    lines += [f"flash.threshold_{key} {value:.6e}" for key, value in zip(("low", "mid", "high"), flash)]
     return "\n".join(lines) + "\n"
+
+
+def parameters(measured, offsets=None, ratios=None, noise=True, vref=VREF):
+    """Model parameter text; offsets adds to the threshold errors, ratios replaces the ratios."""
+    offsets = offsets or {}
+    stages = []
+    for stage in range(1, 7):
+        block = "stage 1" if stage == 1 else "half stage"
+        ratio, gain_factor, offset = measured["fits"][block]
+        gain_db = measured["gains"][block]
+        settle = settle_error(gain_factor, ratio, gain_db)
+        if ratios:
+            ratio = ratios[stage - 1]
+        stages.append((ratio, 10 ** (gain_db / 20), settle, offset,
+                       measured["errors"][f"{block} H"] + offsets.get((stage, "H"), 0),
+                       measured["errors"][f"{block} L"] + offsets.get((stage, "L"), 0)))
+    flash = [measured["errors"][name] + offsets.get((7, key), 0)
+             for key, name in (("low", "flash F1"), ("mid", "flash F2"), ("high", "flash F3"))]
+    return parameter_text(stages, flash, measured["noise"] if noise else 0, measured["skew"], vref)
 
 
 def three_sigma_offsets(measured, sigma):

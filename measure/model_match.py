@@ -11,43 +11,24 @@ so an input at a threshold is judged on its residue, not its decision.
 """
 
 import argparse
-import contextlib
-import io
 import pathlib
 import sys
 
 import numpy as np
 
-from . import residue
-from .model import LEAD_IN, PARAMETER_INPUTS, VREF, fit_stage, residue_deck, residue_loop_point, settle_error, vvp
-from .simulate import ROOT, check_supply, environment, run_all
-from .waveform import MeasureError, read_table
+from .model import (LEAD_IN, PARAMETER_INPUTS, fit_stage, lowest_gain_db, parameter_text, read_residue,
+                    residue_deck, settle_error, vvp)
+from .simulate import ROOT, environment, run_all
+from .waveform import MeasureError
 
 INPUTS = 33
 
 
-def stage_points(folder, count, skip):
-    table = read_table(folder / "residue.txt", residue.COLUMNS)
-    check_supply(table, "residue")
-    with contextlib.redirect_stdout(io.StringIO()):
-        return residue.stage(table, "stage 1", ("v(inp)", "v(inn)"), ("v(o1p)", "v(o1n)"), "v(h1)", "v(l1)",
-                             "v(p1e)", "v(p2e)", count, skip=skip)
-
-
 def stage_parameters(ratio, gain_factor, offset, gain_db):
     """Parameter text with stage 1 as measured; the rest ideal, as only stage 1's residue is read."""
-    lines = ["vref 0.8", "noise_rms 0", "aperture_skew 0"]
-    for stage in range(1, 7):
-        if stage == 1:
-            values = (ratio, 10 ** (gain_db / 20), settle_error(gain_factor, ratio, gain_db), offset)
-        else:
-            values = (1, 1e12, 0, 0)
-        lines += [f"stage{stage}.ratio {values[0]:.8f}", f"stage{stage}.parasitic 0",
-                  f"stage{stage}.gain {values[1]:.6e}", f"stage{stage}.settle {values[2]:.6e}",
-                  f"stage{stage}.offset {values[3]:.6e}", f"stage{stage}.threshold_high 0",
-                  f"stage{stage}.threshold_low 0"]
-    lines += ["flash.threshold_low 0", "flash.threshold_mid 0", "flash.threshold_high 0"]
-    return "\n".join(lines) + "\n"
+    measured = (ratio, 10 ** (gain_db / 20), settle_error(gain_factor, ratio, gain_db), offset, 0, 0)
+    ideal = (1, 1e12, 0, 0, 0, 0)
+    return parameter_text([measured] + [ideal] * 5, (0, 0, 0), noise=0, skew=0)
 
 
 def model_residues(folder, parameter_text, points):
@@ -83,10 +64,9 @@ def main(arguments=None):
             "parameters": {"body": residue_deck(PARAMETER_INPUTS)},
             "ota_loop": {"body": (decks / "ota_loop.sp").read_text()},
         })
-        judged = stage_points(runs["residue"][0], INPUTS, 3)
-        ratio, gain_factor, offset = fit_stage(stage_points(runs["parameters"][0], len(PARAMETER_INPUTS), LEAD_IN))
-        gain_db = min(residue_loop_point(runs["ota_loop"][0], "full", point)
-                      for point in ("balanced", "positive", "negative"))
+        judged = read_residue(runs["residue"][0], INPUTS, 3)[0]
+        ratio, gain_factor, offset = fit_stage(read_residue(runs["parameters"][0], len(PARAMETER_INPUTS), LEAD_IN)[0])
+        gain_db = lowest_gain_db(runs["ota_loop"][0], "full")
         folder = pathlib.Path(environment("SIGNOFF_DIR")) / "model"
         folder.mkdir(parents=True, exist_ok=True)
         model = model_residues(folder, stage_parameters(ratio, gain_factor, offset, gain_db), judged)

@@ -80,6 +80,16 @@ def stage(table, name, inputs, outputs, high, low, input_strobe, output_strobe, 
     return points
 
 
+def stages(table, inputs, skip):
+    """Judged points of stage 1 from the input edge numbered skip, and of stage 2 on each of them."""
+    stage1 = stage(table, "stage 1", ("v(inp)", "v(inn)"), ("v(o1p)", "v(o1n)"), "v(h1)", "v(l1)",
+                   "v(p1e)", "v(p2e)", inputs, skip=skip)
+    # stage 2 samples each judged stage-1 residue at the instant it is judged
+    stage2 = stage(table, "stage 2", ("v(o1p)", "v(o1n)"), ("v(o2p)", "v(o2n)"), "v(h2)", "v(l2)",
+                   "v(p2e)", "v(p1e)", inputs, first=stage1[0][0] + 1e-12)
+    return stage1, stage2
+
+
 COLUMNS = ("time", "v(vdd)", "v(inp)", "v(inn)", "v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)",
            "v(h1)", "v(l1)", "v(h2)", "v(l2)", "v(p1e)", "v(p2e)")
 
@@ -92,11 +102,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         table = read_table(run_folder() / options.table, COLUMNS)
-        stage1 = stage(table, "stage 1", ("v(inp)", "v(inn)"), ("v(o1p)", "v(o1n)"), "v(h1)", "v(l1)",
-                       "v(p1e)", "v(p2e)", options.inputs, skip=options.skip)
-        # stage 2 samples each judged stage-1 residue at the instant it is judged
-        stage2 = stage(table, "stage 2", ("v(o1p)", "v(o1n)"), ("v(o2p)", "v(o2n)"), "v(h2)", "v(l2)",
-                       "v(p2e)", "v(p1e)", options.inputs, first=stage1[0][0] + 1e-12)
+        stage1, stage2 = stages(table, options.inputs, options.skip)
     except MeasureError as error:
         sys.exit(f"residue: {error}")
     print(f"error_pct = {error_pct(stage1):.5f}")

@@ -5,8 +5,10 @@
 
 signoff hands a command bench its model header and cell netlist
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). A deck is run in a folder of its own
-under $SIGNOFF_DIR, with those two files included after its title line and
-$ROOT replaced by the project's root, as signoff does for a plain deck.
+under $SIGNOFF_DIR, with $ROOT replaced by the project's root and those two
+files included after the deck's own lines and ahead of its control block,
+so that the corner's parameters follow the deck's defaults, as signoff
+places them for a plain deck.
 """
 
 import os

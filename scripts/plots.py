@@ -32,8 +32,7 @@ STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 100, "font.size": 9, "axes.
 def residue_transfer(run, out):
     table = read_table(run / "residue" / "tt" / "residue.txt", residue.COLUMNS)
     with contextlib.redirect_stdout(io.StringIO()):
-        points = residue.stage(table, "stage 1", ("v(inp)", "v(inn)"), ("v(o1p)", "v(o1n)"), "v(h1)", "v(l1)",
-                               "v(p1e)", "v(p2e)", 33, skip=3)
+        points = residue.stages(table, 33, 3)[0]
     points = sorted(points, key=lambda point: point[1])
     vin = np.array([point[1] for point in points])
     vout = np.array([point[3] for point in points])
