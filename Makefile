@@ -18,7 +18,7 @@ build/tables/summary.txt: scripts/tables.py
 build/tables/delays.txt: scripts/delays.py scripts/tables.py
 	$(PYTHON) scripts/delays.py
 
-test: rtl
+test: rtl extract
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, limits files excepted
