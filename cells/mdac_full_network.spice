@@ -19,7 +19,12 @@ XCFN1 XN BFN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCFN2 XN BFN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * input switches, closed in S
-* lvt 48/120: 128 Ohm worst (0.95 V, ss_cold, 1.7 V); standard devices reach 6.8 kOhm at mid-rail there
+* Sized from the tracking bandwidth: 300 Ohm on a 200 fF capacitor lags a
+* full-scale 5 MHz input by a quarter LSB. lvt 24/56 gives 270 Ohm worst
+* (0.95 V, ss_cold, 1.7 V), and at tt its channel charge nearly cancels at
+* mid-scale (-5 fC) and is antisymmetric at the ends (-27 and +29 fC), so
+* the floating bottom plates see a quarter of the 48/120 gate's charge and
+* almost no common-mode step when S opens.
 XSIP1 INP BSP S SB VDD VSS mdac_full_tg_input
 XSIP2 INP BFP S SB VDD VSS mdac_full_tg_input
 XSIN1 INN BSN S SB VDD VSS mdac_full_tg_input
@@ -33,9 +38,11 @@ XSXN XN VCMX SE SEB VDD VSS mdac_full_tg_top
 XSFP BFP OUTP A AB VDD VSS mdac_full_tg_small
 XSFN BFN OUTN A AB VDD VSS mdac_full_tg_small
 
-* output reset to VCM during S
-XSOP OUTP VCM S SB VDD VSS mdac_full_tg_reset
-XSON OUTN VCM S SB VDD VSS mdac_full_tg_reset
+* output reset to VCM whenever A is low
+* The reset holds the outputs through both non-overlap gaps, so the OTA is
+* never open-loop while the input switches kick the floating bottom plates.
+XSOP OUTP VCM AB A VDD VSS mdac_full_tg_reset
+XSON OUTN VCM AB A VDD VSS mdac_full_tg_reset
 
 * DAC: D = +1 when H, 0 when L and not H, -1 when neither
 XDEC VDD VSS A H HB L LB SELP SELPB SELZ SELZB SELN SELNB mdac_full_decode
@@ -50,8 +57,8 @@ XDNN BSN VREFP SELN SELNB VDD VSS mdac_full_tg_small
 
 * ------------------------------------------------------------------ switches
 .subckt mdac_full_tg_input A B G GB VDD VSS
-XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 ad=16.24 as=16.24 pd=112.58 ps=112.58
 .ends mdac_full_tg_input
 
 * 1.24 kOhm worst over 0.45 to 1.25 V at ss_cold, below the 1.5 kOhm class

@@ -29,9 +29,9 @@ XSXN XN VCMX SE SEB VDD VSS mdac_half_tg_top
 XSFP BFP OUTP A AB VDD VSS mdac_half_tg_small
 XSFN BFN OUTN A AB VDD VSS mdac_half_tg_small
 
-* output reset to VCM during S
-XSOP OUTP VCM S SB VDD VSS mdac_half_tg_reset
-XSON OUTN VCM S SB VDD VSS mdac_half_tg_reset
+* output reset to VCM whenever A is low, through both non-overlap gaps
+XSOP OUTP VCM AB A VDD VSS mdac_half_tg_reset
+XSON OUTN VCM AB A VDD VSS mdac_half_tg_reset
 
 * DAC: D = +1 when H, 0 when L and not H, -1 when neither
 XDEC VDD VSS A H HB L LB SELP SELPB SELZ SELZB SELN SELNB mdac_half_decode

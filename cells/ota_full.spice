@@ -18,12 +18,12 @@ XM0  TAIL   VBN    VSS    VSS sky130_fd_pr__nfet_01v8     w=6.5  l=1   m=16 mult
 * top sources and PMOS cascodes
 XM3  FOLDP  VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1   m=16 mult=16 ad=4.64   as=4.64   pd=32.58 ps=32.58  ; 16 PMOS units, gm/ID 12, 0.63 uA/um at L=1 (tt), wide for VSD 0.25 V
 XM4  FOLDN  VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1   m=16 mult=16 ad=4.64   as=4.64   pd=32.58 ps=32.58  ; as XM3
-XM5  OUTP   PGATEP FOLDP  VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5 m=8  mult=8  ad=2.32   as=2.32   pd=16.58 ps=16.58  ; gm/ID 12, 1.31 uA/um at L=0.5 (tt), gm/gds 81
-XM6  OUTN   PGATEN FOLDN  VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5 m=8  mult=8  ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XM5
+XM5  OUTP   PGATEP FOLDP  VDD sky130_fd_pr__pfet_01v8     w=4    l=0.25 m=8  mult=8  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; short, so its gate adds only about 30 fF to the booster output
+XM6  OUTN   PGATEN FOLDN  VDD sky130_fd_pr__pfet_01v8     w=4    l=0.25 m=8  mult=8  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XM5
 
 * NMOS cascodes and bottom sinks
-XM7  OUTP   NGATEP SINKP  VSS sky130_fd_pr__nfet_01v8     w=4    l=0.5 m=8  mult=8  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; gm/ID 16, 2.33 uA/um at L=0.5 (tt), gm/gds 90
-XM8  OUTN   NGATEN SINKN  VSS sky130_fd_pr__nfet_01v8     w=4    l=0.5 m=8  mult=8  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XM7
+XM7  OUTP   NGATEP SINKP  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.25 m=8  mult=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; short for a light booster output, as XM5
+XM8  OUTN   NGATEN SINKN  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.25 m=8  mult=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; as XM7
 XM9  SINKP  VBN    VSS    VSS sky130_fd_pr__nfet_01v8     w=6.5  l=1   m=4  mult=4  ad=1.885  as=1.885  pd=13.58 ps=13.58  ; 4 NMOS units, 40 uA, gm/gds 110 at L=1 (tt)
 XM10 SINKP  CMC    VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5 m=4  mult=4  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; 4 CMC units, gm/ID 12 at L=0.5 (tt), short for a light CMC node
 XM11 SINKN  VBN    VSS    VSS sky130_fd_pr__nfet_01v8     w=6.5  l=1   m=4  mult=4  ad=1.885  as=1.885  pd=13.58 ps=13.58  ; as XM9
@@ -33,10 +33,10 @@ XM12 SINKN  CMC    VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5 m=4  mult
 * Each replica's far end is pulled by two units against one, so the
 * replica's own source and cascode set the current and the level.
 XR1  REFP   VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=8    l=1                ad=2.32   as=2.32   pd=16.58 ps=16.58  ; half PMOS unit, 5 uA, gm/ID 12, 0.63 uA/um at L=1 (tt)
-XR2  MIDP   VBPC   REFP   VDD sky130_fd_pr__pfet_01v8     w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; half cascode unit, same density as XM5
+XR2  MIDP   VBPC   REFP   VDD sky130_fd_pr__pfet_01v8     w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; half cascode unit: REFP is the fold level of a top source under a VBPC cascode
 XR3  MIDP   VBN    VSS    VSS sky130_fd_pr__nfet_01v8     w=3.25 l=1   m=2  mult=2  ad=0.9425 as=0.9425 pd=7.08  ps=7.08   ; two half NMOS units, in triode
 XR4  MIDN   VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=8    l=1   m=2  mult=2  ad=2.32   as=2.32   pd=16.58 ps=16.58  ; two half PMOS units, in triode
-XR5  MIDN   VBNC   REFN   VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5              ad=0.58   as=0.58   pd=4.58  ps=4.58   ; half cascode unit, same density as XM7
+XR5  MIDN   VBNC   REFN   VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5              ad=0.58   as=0.58   pd=4.58  ps=4.58   ; half cascode unit: REFN is the sink level under a VBNC cascode
 XR6  REFN   VBN    VSS    VSS sky130_fd_pr__nfet_01v8     w=3.25 l=1                ad=0.9425 as=0.9425 pd=7.08  ps=7.08   ; half NMOS unit, 5 uA
 
 * level shifters
@@ -51,32 +51,33 @@ XS6  SHIFTR VBN    VSS    VSS sky130_fd_pr__nfet_01v8     w=3.25 l=1            
 
 * PMOS cascode boosters
 XB1  TAILP1 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1                ad=4.64   as=4.64   pd=32.58 ps=32.58  ; PMOS unit, 10 uA
-XB2  DIODP1 SHIFTR TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; gm/ID 12, 0.76 uA/um at L=0.5 (tt), gain about 20
-XB3  PGATEP SHIFTP TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB2
-XB4  DIODP1 DIODP1 VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=1                ad=1.16   as=1.16   pd=8.58  ps=8.58   ; gm/ID 16, 1.23 uA/um at L=1 (tt), low VDS for a low PGATE at ss_cold
-XB5  PGATEP DIODP1 VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=1                ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB4
+XB2  DIODP1 SHIFTR TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; gm/ID 14, gm 70 uS (tt), gain about 13 with XB4, half the old gate on the shifter
+XB3  PGATEP SHIFTP TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB2
+XB4  DIODP1 DIODP1 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5              ad=0.58   as=0.58   pd=4.58  ps=4.58   ; same W/L for a low PGATE at ss_cold, a quarter of the gate for a mirror pole near 1 GHz
+XB5  PGATEP DIODP1 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5              ad=0.58   as=0.58   pd=4.58  ps=4.58   ; as XB4
 XB6  TAILP2 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1                ad=4.64   as=4.64   pd=32.58 ps=32.58  ; as XB1
-XB7  DIODP2 SHIFTR TAILP2 VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB2
-XB8  PGATEN SHIFTN TAILP2 VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB2
-XB9  DIODP2 DIODP2 VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=1                ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB4
-XB10 PGATEN DIODP2 VSS    VSS sky130_fd_pr__nfet_01v8     w=4    l=1                ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB4
+XB7  DIODP2 SHIFTR TAILP2 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB2
+XB8  PGATEN SHIFTN TAILP2 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB2
+XB9  DIODP2 DIODP2 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5              ad=0.58   as=0.58   pd=4.58  ps=4.58   ; as XB4
+XB10 PGATEN DIODP2 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5              ad=0.58   as=0.58   pd=4.58  ps=4.58   ; as XB4
 
-* PMOS cascode gates held at high frequency
-* Above the boosters' bandwidth a bare gate follows its fold node through Cgs
-* and the cascode stops passing the signal current, which cost 20 degrees of
-* margin at ss_cold. 300 fF keeps the boosters near 20 MHz.
-XC1  PGATEP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC2  PGATEN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* shifter feedforward
+* The follower's pole at SHIFTP (about 1.2 GHz) cost 12 degrees of booster
+* margin. A capacitor four times the booster's input gate across each
+* follower passes the fold node at the follower's own gain of 0.85, so that
+* pole and its zero cancel.
+XF1  SHIFTP FOLDP  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XF2  SHIFTN FOLDN  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * NMOS cascode boosters
 XB11 TAILN1 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=8    l=1                ad=2.32   as=2.32   pd=16.58 ps=16.58  ; half PMOS unit, 5 uA
 XB12 DIODN1 REFN   TAILN1 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; gm/ID 16, 0.35 uA/um at L=0.5 (tt), gm/gds 103, standard VT to shift up to the cascode gate
 XB13 NGATEP SINKP  TAILN1 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB12
-XB14 DIODN1 DIODN1 VSS    VSS sky130_fd_pr__nfet_01v8     w=1    l=1                ad=0.29   as=0.29   pd=2.58  ps=2.58   ; gm/ID 12, 2.9 uA/um at L=1 (tt)
-XB15 NGATEP DIODN1 VSS    VSS sky130_fd_pr__nfet_01v8     w=1    l=1                ad=0.29   as=0.29   pd=2.58  ps=2.58   ; as XB14
+XB14 DIODN1 DIODN1 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5              ad=0.145  as=0.145  pd=1.58  ps=1.58   ; gm/ID 12 (tt), a quarter of the first gate
+XB15 NGATEP DIODN1 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5              ad=0.145  as=0.145  pd=1.58  ps=1.58   ; as XB14
 XB16 TAILN2 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=8    l=1                ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB11
 XB17 DIODN2 REFN   TAILN2 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB12
 XB18 NGATEN SINKN  TAILN2 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB12
-XB19 DIODN2 DIODN2 VSS    VSS sky130_fd_pr__nfet_01v8     w=1    l=1                ad=0.29   as=0.29   pd=2.58  ps=2.58   ; as XB14
-XB20 NGATEN DIODN2 VSS    VSS sky130_fd_pr__nfet_01v8     w=1    l=1                ad=0.29   as=0.29   pd=2.58  ps=2.58   ; as XB14
+XB19 DIODN2 DIODN2 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5              ad=0.145  as=0.145  pd=1.58  ps=1.58   ; as XB14
+XB20 NGATEN DIODN2 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5              ad=0.145  as=0.145  pd=1.58  ps=1.58   ; as XB14
 .ends ota_full

@@ -10,11 +10,11 @@
 #   ota XM9, XM11     6.5/1     m=4        4 fingers of 6.5 each, common centroid with XM0
 #   ota XM10, XM12    2/0.5     m=4        4 fingers of 2 each, interdigitated
 #   ota XM3, XM4      16/1      m=16       16 fingers of 16, interdigitated
-#   ota XM5, XM6      8/0.5     m=8        8 fingers of 8
-#   ota XM7, XM8      4/0.5     m=8        8 fingers of 4
+#   ota XM5, XM6      4/0.25    m=8        8 fingers of 4
+#   ota XM7, XM8      2/0.25    m=8        8 fingers of 2
 #   ota XB1, XB6      16/1                 2 fingers of 8
 #   ota XR3, XR4      m=2                  2 fingers of the schematic width
-#   input switches    48/0.35, 120/0.35    8 fingers of 6 (n), 20 fingers of 6 (p)
+#   input switches    24/0.35, 56/0.35     4 fingers of 6 (n), 8 fingers of 7 (p)
 #   summing switches  12/0.35, 24/0.35     2 and 4 fingers of 6
 #   small switches    6/0.35, 12/0.35      1 and 2 fingers of 6
 #   all others        as drawn, one finger
@@ -405,16 +405,16 @@ def ota_rows():
         return fingers(drain, "CMC", "VSS", 2, 2.0, 0.5)
     cmc_sinks = dummies(chain(cmc("SINKP"), cmc("SINKN"), cmc("SINKN"), cmc("SINKP")))
 
-    cascodes = [dummies(fingers("OUTP", "NGATEP", "SINKP", 8, 4.0, 0.5)),
-                dummies(fingers("OUTN", "NGATEN", "SINKN", 8, 4.0, 0.5))]
+    cascodes = [dummies(fingers("OUTP", "NGATEP", "SINKP", 8, 2.0, 0.25)),
+                dummies(fingers("OUTN", "NGATEN", "SINKN", 8, 2.0, 0.25))]
 
     def bias_n(first, second):
         return Segment([first, "VSS", second], ["VBN"] * 2, 3.25, 1.0)
-    boost_n = [Segment(["DIODN1", "VSS", "NGATEP"], ["DIODN1"] * 2, 1.0, 1.0),
-               Segment(["DIODP1", "VSS", "PGATEP"], ["DIODP1"] * 2, 4.0, 1.0),
+    boost_n = [Segment(["DIODN1", "VSS", "NGATEP"], ["DIODN1"] * 2, 0.5, 0.5),
+               Segment(["DIODP1", "VSS", "PGATEP"], ["DIODP1"] * 2, 2.0, 0.5),
                bias_n("SHIFTP", "MIDP"), bias_n("REFN", "SHIFTR"), bias_n("MIDP", "SHIFTN"),
-               Segment(["PGATEN", "VSS", "DIODP2"], ["DIODP2"] * 2, 4.0, 1.0),
-               Segment(["NGATEN", "VSS", "DIODN2"], ["DIODN2"] * 2, 1.0, 1.0)]
+               Segment(["PGATEN", "VSS", "DIODP2"], ["DIODP2"] * 2, 2.0, 0.5),
+               Segment(["NGATEN", "VSS", "DIODN2"], ["DIODN2"] * 2, 0.5, 0.5)]
 
     shifters = [Segment(["MIDN", "REFN"], ["VBNC"], 2.0, 0.5),
                 Segment(["SHIFTP", "VDD", "SHIFTN"], ["FOLDP", "FOLDN"], 2.0, 0.5),
@@ -424,15 +424,15 @@ def ota_rows():
     top_b = fingers("FOLDN", "VBP", "VDD", 2, 16.0, 1.0)       # XM4
     sources = dummies(chain(*[top_a, top_b, top_b, top_a] * 4))
 
-    cascodes_p = [dummies(fingers("OUTP", "PGATEP", "FOLDP", 8, 8.0, 0.5)),
-                  dummies(fingers("OUTN", "PGATEN", "FOLDN", 8, 8.0, 0.5))]
+    cascodes_p = [dummies(fingers("OUTP", "PGATEP", "FOLDP", 8, 4.0, 0.25)),
+                  dummies(fingers("OUTN", "PGATEN", "FOLDN", 8, 4.0, 0.25))]
 
     bias_p = [dummies(Segment(["VDD", "TAILP1", "VDD", "TAILN1"], ["VBP"] * 3, 8.0, 1.0), right=False),
               Segment(["REFP", "VDD", "MIDN", "VDD"], ["VBP"] * 3, 8.0, 1.0),
               dummies(Segment(["TAILN2", "VDD", "TAILP2", "VDD"], ["VBP"] * 3, 8.0, 1.0), left=False)]
 
-    boost_p = [Segment(["DIODP1", "TAILP1", "PGATEP"], ["SHIFTR", "SHIFTP"], 8.0, 0.5),
-               Segment(["PGATEN", "TAILP2", "DIODP2"], ["SHIFTN", "SHIFTR"], 8.0, 0.5)]
+    boost_p = [Segment(["DIODP1", "TAILP1", "PGATEP"], ["SHIFTR", "SHIFTP"], 4.0, 0.5),
+               Segment(["PGATEN", "TAILP2", "DIODP2"], ["SHIFTN", "SHIFTR"], 4.0, 0.5)]
     boost_pn = [Segment(["DIODN1", "TAILN1", "NGATEP"], ["REFN", "SINKP"], 8.0, 0.5),
                 Segment(["REFP", "MIDP"], ["VBPC"], 4.0, 0.5),
                 Segment(["NGATEN", "TAILN2", "DIODN2"], ["SINKN", "REFN"], 8.0, 0.5)]
@@ -458,7 +458,7 @@ def draw_centred_rows(sheet, spines, rows, x0, y0):
     return y, x0 + width
 
 
-OTA_ORDER = spine_order(ota_rows(), OTA_SLOTS, ["PGATEP", "PGATEN"])
+OTA_ORDER = spine_order(ota_rows(), OTA_SLOTS)
 
 
 def ota_full():
@@ -468,16 +468,16 @@ def ota_full():
     x0 = spines.right + 2.5
     top, right = draw_centred_rows(sheet, spines, rows, x0, 0)
 
-    # cascode gate capacitors, bottom plates on VSS
-    side = 12.0
+    # shifter feedforward capacitors, bottom plates on the fold nodes
+    side = 5.5
     y = top + 2.0
     middle = (x0 + right) / 2
-    for n, net in enumerate(["PGATEP", "PGATEN"]):
+    for n, (net, fold) in enumerate([("SHIFTP", "FOLDP"), ("SHIFTN", "FOLDN")]):
         x = middle - side - SPACE / 2 if n == 0 else middle + SPACE / 2
         mim(sheet, x, y, side)
         plate_tab(sheet, x - 0.14, x - 0.9, y + 1.0 + n * 1.2)
-        sheet.box("met2", spines.x["VSS"] - 0.2, y + 0.84 + n * 1.2, x - 0.9 + 0.185, y + 1.16 + n * 1.2)
-        spines.join("VSS", y + 1.0 + n * 1.2, "met2")
+        sheet.box("met2", spines.x[fold] - 0.2, y + 0.84 + n * 1.2, x - 0.9 + 0.185, y + 1.16 + n * 1.2)
+        spines.join(fold, y + 1.0 + n * 1.2, "met2")
         top_plate_line(sheet, spines, net, x + side / 2, y + side, y + side + 1.5 + n * 1.2)
     top = y + side + 4.0
     spines.draw(0, top)
@@ -505,27 +505,27 @@ def network_rows():
     def switch(a, b, gate, count, width=6.0):
         return fingers(b, gate, a, count, width, 0.35)
 
-    input_n = [chain(switch("INP", "BSP", "S", 8), switch("INP", "BFP", "S", 8)),
-               chain(switch("INN", "BFN", "S", 8), switch("INN", "BSN", "S", 8))]
-    input_p = [chain(switch("INP", "BSP", "SB", 20), switch("INP", "BFP", "SB", 20)),
-               chain(switch("INN", "BFN", "SB", 20), switch("INN", "BSN", "SB", 20))]
+    input_n = [chain(switch("INP", "BSP", "S", 4), switch("INP", "BFP", "S", 4)),
+               chain(switch("INN", "BFN", "S", 4), switch("INN", "BSN", "S", 4))]
+    input_p = [chain(switch("INP", "BSP", "SB", 8, 7.0), switch("INP", "BFP", "SB", 8, 7.0)),
+               chain(switch("INN", "BFN", "SB", 8, 7.0), switch("INN", "BSN", "SB", 8, 7.0))]
 
-    other_n = [Segment(["OUTP", "VCM"], ["S"], 2.0, 0.35),
+    other_n = [Segment(["OUTP", "VCM"], ["AB"], 2.0, 0.35),
                Segment(["BFP", "OUTP"], ["A"], 6.0, 0.35),
                Segment(["VREFP", "BSP", "VREFN"], ["SELP", "SELN"], 6.0, 0.35),
                Segment(["BSP", "VCM"], ["SELZ"], 6.0, 0.35),
                Segment(["VCM", "BSN"], ["SELZ"], 6.0, 0.35),
                Segment(["VREFP", "BSN", "VREFN"], ["SELN", "SELP"], 6.0, 0.35),
                Segment(["OUTN", "BFN"], ["A"], 6.0, 0.35),
-               Segment(["VCM", "OUTN"], ["S"], 2.0, 0.35)]
-    other_p = [Segment(["OUTP", "VCM"], ["SB"], 4.0, 0.35),
+               Segment(["VCM", "OUTN"], ["AB"], 2.0, 0.35)]
+    other_p = [Segment(["OUTP", "VCM"], ["A"], 4.0, 0.35),
                Segment(["BFP", "OUTP", "BFP"], ["AB", "AB"], 6.0, 0.35),
                Segment(["BSP", "VREFP", "BSP", "VREFN", "BSP", "VCM", "BSP"],
                        ["SELPB", "SELPB", "SELNB", "SELNB", "SELZB", "SELZB"], 6.0, 0.35),
                Segment(["BSN", "VCM", "BSN", "VREFP", "BSN", "VREFN", "BSN"],
                        ["SELZB", "SELZB", "SELNB", "SELNB", "SELPB", "SELPB"], 6.0, 0.35),
                Segment(["BFN", "OUTN", "BFN"], ["AB", "AB"], 6.0, 0.35),
-               Segment(["VCM", "OUTN"], ["SB"], 4.0, 0.35)]
+               Segment(["VCM", "OUTN"], ["A"], 4.0, 0.35)]
 
     decode_n = [Segment(["SELPB", None, "VSS", "SELP"], ["A", "H", "SELPB"], 1.0, 0.15),
                 Segment(["SELZB", None, None, "VSS"], ["A", "L", "HB"], 1.5, 0.15),

@@ -67,6 +67,22 @@ def crossover(frequency, gain):
     return at, margin
 
 
+def closed_loop_bandwidth(frequency, gain):
+    """Frequency at which |T/(1 + T)| first falls 3 dB below its value at the lowest frequency."""
+    closed = np.abs(gain / (1 + gain))
+    below = closed < closed[0] / math.sqrt(2)
+    if not np.any(below):
+        raise MeasureError(f"the closed loop does not fall 3 dB below {frequency[-1]:.3g} Hz")
+    index = int(np.argmax(below))
+    if index == 0:
+        raise MeasureError("the closed loop is below its own low-frequency level at the first point")
+    target = math.log(closed[0] / math.sqrt(2))
+    start, end = math.log(closed[index - 1]), math.log(closed[index])
+    share = (start - target) / (start - end)
+    low, high = math.log(frequency[index - 1]), math.log(frequency[index])
+    return math.exp(low + share * (high - low))
+
+
 def dc_gain_db(table):
     gain = table[GAIN][0]
     if gain <= 0:
@@ -79,6 +95,7 @@ class Point:
     name: str
     crossover_hz: float
     margin_deg: float
+    closed_loop_hz: float
     gain_db: float | None = None
 
 
@@ -86,11 +103,13 @@ def measure_point(path, name, with_gain):
     needed = RATIOS + ((GAIN,) if with_gain else ())
     try:
         table = read_sweep(path, needed)
-        at, margin = crossover(table["frequency"], loop_gain(table))
+        gain_curve = loop_gain(table)
+        at, margin = crossover(table["frequency"], gain_curve)
+        bandwidth = closed_loop_bandwidth(table["frequency"], gain_curve)
         gain = dc_gain_db(table) if with_gain else None
     except MeasureError as error:
         raise MeasureError(f"{path.name}: {error}") from None
-    return Point(name, at, margin, gain)
+    return Point(name, at, margin, bandwidth, gain)
 
 
 def lowest(points, attribute):
@@ -100,7 +119,8 @@ def lowest(points, attribute):
 def report(loop, points, with_gain):
     """Figure lines of one loop: worst over its points, crossover at the first."""
     for point in points:
-        line = f"{loop} {point.name}: crossover {point.crossover_hz / 1e6:.2f} MHz, margin {point.margin_deg:.2f} degrees"
+        line = (f"{loop} {point.name}: crossover {point.crossover_hz / 1e6:.2f} MHz, margin {point.margin_deg:.2f} degrees, "
+                f"closed loop {point.closed_loop_hz / 1e6:.2f} MHz")
         if with_gain:
             line += f", OTA gain {point.gain_db:.2f} dB"
         print(line)
@@ -108,6 +128,7 @@ def report(loop, points, with_gain):
         print(f"dc_gain_db = {lowest(points, 'gain_db'):.4f}")
     print(f"phase_margin_deg = {lowest(points, 'margin_deg'):.4f}")
     print(f"crossover_hz = {points[0].crossover_hz:.6e}")
+    print(f"closed_loop_hz = {points[0].closed_loop_hz:.6e}")
 
 
 def main(arguments=None):

@@ -134,7 +134,7 @@ def read_residue(folder, inputs, skip):
     table = read_table(folder / "residue.txt", residue.COLUMNS)
     check_supply(table, "residue")
     with contextlib.redirect_stdout(io.StringIO()):
-        return residue.stages(table, inputs, skip)
+        return residue.stages(table, inputs, skip)[:2]
 
 
 def lowest_gain_db(folder, loop):

@@ -5,6 +5,11 @@
 
 D is the stage's own decision, read from its comparators at the instant the
 next stage samples, because an input at +-Vref/4 may fall either way.
+
+The output is also read at the mid-point of the amplify phase and a little
+before its end. A loop that has settled reads the same at both, while a slow
+tail, such as a gain-boost doublet below the loop bandwidth, moves the output
+between them.
 """
 
 import argparse
@@ -16,6 +21,7 @@ from .waveform import MeasureError, crossings, logic_level, read_table, run_fold
 
 VREF = 0.8
 FULL_SCALE = 1.6
+LATE = 3e-9
 
 
 def decision(high, low):
@@ -26,7 +32,7 @@ def decision(high, low):
 
 
 def residue_points(time, vin, vout, high, low, input_edges, output_edges, level, vref=VREF):
-    """One point for each output instant: (input instant, Vin, D, Vout, error)."""
+    """One point for each output instant: (input instant, Vin, D, Vout, error, output instant)."""
     points = []
     for instant in output_edges:
         earlier = input_edges[input_edges < instant]
@@ -36,7 +42,7 @@ def residue_points(time, vin, vout, high, low, input_edges, output_edges, level,
         chosen = decision(sample(time, high, instant)[0] > level, sample(time, low, instant)[0] > level)
         held = sample(time, vin, start)[0]
         out = sample(time, vout, instant)[0]
-        points.append((start, held, chosen, out, out - (2 * held - chosen * vref)))
+        points.append((start, held, chosen, out, out - (2 * held - chosen * vref), instant))
     return points
 
 
@@ -52,6 +58,32 @@ def error_pct(points, full_scale=FULL_SCALE):
     if not points:
         raise MeasureError("no residue to judge")
     return 100 * max(abs(point[4]) for point in points) / full_scale
+
+
+def drift_points(time, vout, phase_rises, points, late=LATE):
+    """(mid-phase output, late output) of each point's amplify phase, which ends at its output instant.
+
+    The phase starts at the last rise of the output strobe before that instant.
+    """
+    reads = []
+    for point in points:
+        end = point[5]
+        earlier = phase_rises[phase_rises < end]
+        if not earlier.size:
+            raise MeasureError(f"no start of the amplify phase before {end * 1e9:.2f} ns")
+        start = earlier[-1]
+        if end - start <= 2 * late:
+            raise MeasureError(f"an amplify phase of {(end - start) * 1e9:.2f} ns is too short to read twice")
+        mid, before = sample(time, vout, [(start + end) / 2, end - late])
+        reads.append((float(mid), float(before)))
+    return reads
+
+
+def drift_pct(reads, full_scale=FULL_SCALE):
+    """Largest move of the output between the two reads, in percent of full scale."""
+    if not reads:
+        raise MeasureError("no residue read twice")
+    return 100 * max(abs(late - mid) for mid, late in reads) / full_scale
 
 
 def stage_waves(table, inputs, outputs, input_strobe, output_strobe):
@@ -75,19 +107,23 @@ def stage(table, name, inputs, outputs, high, low, input_strobe, output_strobe, 
         first = input_edges[skip]
     points = judged(residue_points(time, vin, vout, table[high], table[low], input_edges, output_edges, level),
                     first, expect)
-    for start, held, chosen, out, error in points:
-        print(f"{name} at {start * 1e9:9.2f} ns: Vin {held:+.5f} V, D {chosen:+d}, residue {out:+.5f} V, error {error * 1e3:+.3f} mV")
-    return points
+    reads = drift_points(time, vout, crossings(time, table[output_strobe], level, "rise"), points)
+    for (start, held, chosen, out, error, _), (mid, late) in zip(points, reads):
+        ideal = out - error
+        print(f"{name} at {start * 1e9:9.2f} ns: Vin {held:+.5f} V, D {chosen:+d}, residue {out:+.5f} V, "
+              f"error {error * 1e3:+.3f} mV, at mid-phase {(mid - ideal) * 1e3:+.3f} mV, "
+              f"{LATE * 1e9:.0f} ns before the edge {(late - ideal) * 1e3:+.3f} mV")
+    return points, reads
 
 
 def stages(table, inputs, skip):
     """Judged points of stage 1 from the input edge numbered skip, and of stage 2 on each of them."""
-    stage1 = stage(table, "stage 1", ("v(inp)", "v(inn)"), ("v(o1p)", "v(o1n)"), "v(h1)", "v(l1)",
+    stage1, drift1 = stage(table, "stage 1", ("v(inp)", "v(inn)"), ("v(o1p)", "v(o1n)"), "v(h1)", "v(l1)",
                    "v(p1e)", "v(p2e)", inputs, skip=skip)
     # stage 2 samples each judged stage-1 residue at the instant it is judged
-    stage2 = stage(table, "stage 2", ("v(o1p)", "v(o1n)"), ("v(o2p)", "v(o2n)"), "v(h2)", "v(l2)",
+    stage2, drift2 = stage(table, "stage 2", ("v(o1p)", "v(o1n)"), ("v(o2p)", "v(o2n)"), "v(h2)", "v(l2)",
                    "v(p2e)", "v(p1e)", inputs, first=stage1[0][0] + 1e-12)
-    return stage1, stage2
+    return stage1, stage2, drift1, drift2
 
 
 COLUMNS = ("time", "v(vdd)", "v(inp)", "v(inn)", "v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)",
@@ -102,11 +138,13 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         table = read_table(run_folder() / options.table, COLUMNS)
-        stage1, stage2 = stages(table, options.inputs, options.skip)
+        stage1, stage2, drift1, drift2 = stages(table, options.inputs, options.skip)
+        figures = {"error_pct": error_pct(stage1), "half_error_pct": error_pct(stage2),
+                   "settle_drift_pct": drift_pct(drift1), "half_settle_drift_pct": drift_pct(drift2)}
     except MeasureError as error:
         sys.exit(f"residue: {error}")
-    print(f"error_pct = {error_pct(stage1):.5f}")
-    print(f"half_error_pct = {error_pct(stage2):.5f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5f}")
 
 
 if __name__ == "__main__":

@@ -66,7 +66,7 @@ def cycles(table, vref=VREF):
                             table["v(h1)"], table["v(l1)"], samples, transfers, level, vref)
 
     rows = []
-    for transfer, (start, held, chosen, _, error) in zip(transfers, points):
+    for transfer, (start, held, chosen, _, error, _) in zip(transfers, points):
         later = samples[samples > transfer]
         if not later.size:
             break

@@ -163,3 +163,25 @@ def test_run_folder_must_be_set(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         main(["--loops", "full", "--points", "balanced"])
     assert stop.value.code not in (0, None)
+
+
+def test_closed_loop_bandwidth_of_one_pole():
+    from measure.loop import closed_loop_bandwidth
+    # T = A / (1 + s/p) closes to a single pole at p (1 + A)
+    loop = 2000 / (1 + 1j * FREQUENCY / 100e3)
+    assert closed_loop_bandwidth(FREQUENCY, loop) == pytest.approx(100e3 * 2001, rel=5e-3)
+
+
+def test_closed_loop_bandwidth_of_a_peaking_loop_is_past_its_peak():
+    from measure.loop import closed_loop_bandwidth
+    loop = two_pole(2000, 100e3, 100e6)
+    closed = np.abs(loop / (1 + loop))
+    bandwidth = closed_loop_bandwidth(FREQUENCY, loop)
+    assert bandwidth > FREQUENCY[np.argmax(closed)]
+    assert np.interp(bandwidth, FREQUENCY, closed) == pytest.approx(closed[0] / math.sqrt(2), rel=1e-2)
+
+
+def test_closed_loop_that_never_falls_fails():
+    from measure.loop import closed_loop_bandwidth
+    with pytest.raises(MeasureError):
+        closed_loop_bandwidth(FREQUENCY, np.full(FREQUENCY.size, 1000.0 + 0j))

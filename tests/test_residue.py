@@ -59,3 +59,40 @@ def test_too_few_points_fail():
         judged(points, 140e-9, 3)
     with pytest.raises(MeasureError):
         error_pct([])
+
+
+def test_settled_output_reads_no_drift():
+    from measure.residue import drift_pct, drift_points
+    time = np.arange(0, 200e-9, 0.1e-9)
+    vout = np.full_like(time, 0.3)
+    points = [(0.0, 0.15, 0, 0.3, 0.0, 99e-9), (100e-9, 0.15, 0, 0.3, 0.0, 199e-9)]
+    reads = drift_points(time, vout, np.array([52e-9, 152e-9]), points)
+    assert drift_pct(reads) == pytest.approx(0, abs=1e-12)
+
+
+def test_slow_tail_drift_has_its_size_and_either_sign():
+    from measure.residue import drift_pct, drift_points
+    time = np.arange(0, 200e-9, 0.01e-9)
+    # 1 mV tail from the start of each phase, 10 ns time constant, rising in the first and falling in the second
+    start = np.where(time < 100e-9, 52e-9, 152e-9)
+    sign = np.where(time < 100e-9, 1.0, -1.0)
+    vout = 0.3 - sign * 1e-3 * np.exp(-np.clip(time - start, 0, None) / 10e-9)
+    points = [(0.0, 0.15, 0, 0.3, 0.0, 99e-9), (100e-9, 0.15, 0, 0.3, 0.0, 199e-9)]
+    reads = drift_points(time, vout, np.array([52e-9, 152e-9]), points)
+    expected = 1e-3 * (np.exp(-23.5 / 10) - np.exp(-44 / 10))
+    assert [late - mid > 0 for mid, late in reads] == [True, False]
+    assert drift_pct(reads) == pytest.approx(100 * expected / 1.6, rel=1e-3)
+    assert drift_pct(reads[::-1]) == drift_pct(reads)
+
+
+def test_drift_needs_a_phase_start():
+    from measure.residue import drift_pct, drift_points
+    from measure.waveform import MeasureError
+    time = np.arange(0, 200e-9, 0.1e-9)
+    points = [(0.0, 0.15, 0, 0.3, 0.0, 99e-9)]
+    with pytest.raises(MeasureError):
+        drift_points(time, np.zeros_like(time), np.array([120e-9]), points)
+    with pytest.raises(MeasureError):
+        drift_points(time, np.zeros_like(time), np.array([97e-9]), points)
+    with pytest.raises(MeasureError):
+        drift_pct([])
