@@ -6,6 +6,14 @@
 D is the stage's own decision, read from its comparators at the instant the
 next stage samples, because an input at +-Vref/4 may fall either way.
 
+Input and output are read 0.5 ns before the midpoint of the fall of the
+early phase that samples them. The phase falls in about 0.1 ns, and from the
+start of that fall the comparators strobed by its complement kick the sampled
+node by up to a few millivolts. The next stage's output follows the value
+read before the fall, not the kicked one (clockpipe design notes, section
+8.2), so a read at the midpoint would count as residue error a kick that the
+sampled charge never holds.
+
 The output is also read at the mid-point of the amplify phase and a little
 before its end. A loop that has settled reads the same at both, while a slow
 tail, such as a gain-boost doublet below the loop bandwidth, moves the output
@@ -22,6 +30,8 @@ from .waveform import MeasureError, crossings, logic_level, read_table, run_fold
 VREF = 0.8
 FULL_SCALE = 1.6
 LATE = 3e-9
+BEFORE = 0.5e-9
+HIGH = 0.9
 
 
 def decision(high, low):
@@ -31,17 +41,37 @@ def decision(high, low):
     return 0 if low else -1
 
 
-def residue_points(time, vin, vout, high, low, input_edges, output_edges, level, vref=VREF):
-    """One point for each output instant: (input instant, Vin, D, Vout, error, output instant)."""
+def sampled_instants(time, strobe, edges, level, before=BEFORE):
+    """For each fall of the strobe through level, the instant before it earlier,
+    once the strobe is seen still high there (level is half of the supply)."""
+    instants = np.asarray(edges, dtype=float) - before
+    low = sample(time, strobe, instants) < 2 * HIGH * level
+    if low.any():
+        edge = np.asarray(edges)[low][0]
+        raise MeasureError(f"the strobe falling at {edge * 1e9:.2f} ns is below {100 * HIGH:g} % of the "
+                           f"supply {before * 1e9:g} ns before its midpoint")
+    return instants
+
+
+def residue_points(time, vin, vout, high, low, input_edges, output_edges, level, vref=VREF,
+                   input_reads=None, output_reads=None):
+    """One point for each output edge: (input edge, Vin, D, Vout, error, output edge).
+
+    Vin and Vout are read at input_reads and output_reads, one for each edge,
+    or at the edges themselves where those are not given."""
+    input_reads = input_edges if input_reads is None else input_reads
+    output_reads = output_edges if output_reads is None else output_reads
+    if len(input_reads) != len(input_edges) or len(output_reads) != len(output_edges):
+        raise MeasureError("one read instant is needed for each edge")
     points = []
-    for instant in output_edges:
-        earlier = input_edges[input_edges < instant]
+    for instant, read in zip(output_edges, output_reads):
+        earlier = np.nonzero(input_edges < instant)[0]
         if not earlier.size:
             continue
-        start = earlier[-1]
+        start = input_edges[earlier[-1]]
         chosen = decision(sample(time, high, instant)[0] > level, sample(time, low, instant)[0] > level)
-        held = sample(time, vin, start)[0]
-        out = sample(time, vout, instant)[0]
+        held = sample(time, vin, input_reads[earlier[-1]])[0]
+        out = sample(time, vout, read)[0]
         points.append((start, held, chosen, out, out - (2 * held - chosen * vref), instant))
     return points
 
@@ -105,7 +135,10 @@ def stage(table, name, inputs, outputs, high, low, input_strobe, output_strobe, 
         if len(input_edges) <= skip:
             raise MeasureError(f"{len(input_edges)} sampling edges, fewer than the {skip} of the lead-in")
         first = input_edges[skip]
-    points = judged(residue_points(time, vin, vout, table[high], table[low], input_edges, output_edges, level),
+    input_reads = sampled_instants(time, table[input_strobe], input_edges, level)
+    output_reads = sampled_instants(time, table[output_strobe], output_edges, level)
+    points = judged(residue_points(time, vin, vout, table[high], table[low], input_edges, output_edges, level,
+                                   input_reads=input_reads, output_reads=output_reads),
                     first, expect)
     reads = drift_points(time, vout, crossings(time, table[output_strobe], level, "rise"), points)
     for (start, held, chosen, out, error, _), (mid, late) in zip(points, reads):

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from .residue import FULL_SCALE, VREF, residue_points
+from .residue import FULL_SCALE, VREF, residue_points, sampled_instants
 from .waveform import MeasureError, crossings, logic_level, read_table, run_folder, sample
 
 VCM = 0.85
@@ -63,7 +63,9 @@ def cycles(table, vref=VREF):
         raise MeasureError("P1E never falls")
     transfers = transfers[transfers > samples[0]]
     points = residue_points(time, table["v(inp)"] - table["v(inn)"], table["v(o1p)"] - table["v(o1n)"],
-                            table["v(h1)"], table["v(l1)"], samples, transfers, level, vref)
+                            table["v(h1)"], table["v(l1)"], samples, transfers, level, vref,
+                            input_reads=sampled_instants(time, table["v(p1e)"], samples, level),
+                            output_reads=sampled_instants(time, table["v(p2e)"], transfers, level))
 
     rows = []
     for transfer, (start, held, chosen, _, error, _) in zip(transfers, points):

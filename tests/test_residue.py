@@ -96,3 +96,61 @@ def test_drift_needs_a_phase_start():
         drift_points(time, np.zeros_like(time), np.array([97e-9]), points)
     with pytest.raises(MeasureError):
         drift_pct([])
+
+
+# ------------------------------------------------------------------ read before the edge
+
+def kicked_run(kick):
+    """One stage-1 input of +0.25 V and its residue, with a kick on both from
+    the midpoint of each strobe's 0.1 ns fall on."""
+    from measure.residue import sampled_instants
+    time = np.arange(0, 200e-9, 0.02e-9)
+    input_edge, output_edge = 49e-9, 149e-9
+
+    def strobe(edge):
+        return np.clip(0.9 - (time - edge) / 0.1e-9 * 1.8, 0, 1.8)
+
+    vin = 0.25 + kick * (time >= input_edge)
+    vout = np.where(time < 100e-9, 0.0, -0.3 + 1e-3) + kick * (time >= output_edge)
+    high = np.full_like(time, 1.8)
+    low = np.full_like(time, 1.8)
+    input_edges, output_edges = np.array([input_edge]), np.array([output_edge])
+    reads = (sampled_instants(time, strobe(input_edge), input_edges, 0.9),
+             sampled_instants(time, strobe(output_edge), output_edges, 0.9))
+    return residue_points(time, vin, vout, high, low, input_edges, output_edges, 0.9,
+                          input_reads=reads[0], output_reads=reads[1])
+
+
+def test_kick_at_the_edge_is_not_read():
+    for kick in (5e-3, -5e-3):
+        points = kicked_run(kick)
+        assert points[0][1] == pytest.approx(0.25, abs=1e-9)
+        assert points[0][4] == pytest.approx(1e-3, abs=1e-9)
+
+
+def test_read_instants_are_half_a_nanosecond_early():
+    from measure.residue import sampled_instants
+    time = np.arange(0, 100e-9, 0.01e-9)
+    strobe = np.where(time < 50e-9, 1.8, 0.0)
+    assert sampled_instants(time, strobe, np.array([50e-9]), 0.9) == pytest.approx([49.5e-9])
+
+
+def test_strobe_already_low_before_the_edge_fails():
+    from measure.residue import sampled_instants
+    from measure.waveform import MeasureError
+    time = np.arange(0, 100e-9, 0.01e-9)
+    slow = np.clip(1.8 - (time - 49e-9) / 2e-9 * 1.8, 0, 1.8)
+    with pytest.raises(MeasureError):
+        sampled_instants(time, slow, np.array([50e-9]), 0.9)
+    rising = np.where(time < 50e-9, 0.0, 1.8)
+    with pytest.raises(MeasureError):
+        sampled_instants(time, rising, np.array([50e-9]), 0.9)
+
+
+def test_one_read_for_each_edge():
+    from measure.waveform import MeasureError
+    time = np.arange(0, 200e-9, 0.5e-9)
+    flat = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        residue_points(time, flat, flat, flat, flat, np.array([49e-9, 149e-9]), np.array([99e-9]), 0.9,
+                       input_reads=np.array([48.5e-9]))
