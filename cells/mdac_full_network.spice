@@ -76,10 +76,11 @@ XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps
 XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends mdac_full_tg_top
 
-* only has to pull the outputs to VCM within a phase
+* Holds the outputs against the whole fold current of an OTA left open-loop
+* in the gap, about 40 uA, within 0.1 V. The 2/4 gate let them swing 0.4 V.
 .subckt mdac_full_tg_reset A B G GB VDD VSS
-XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends mdac_full_tg_reset
 
 * ------------------------------------------------------------------ DAC decode

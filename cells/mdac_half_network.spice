@@ -68,9 +68,10 @@ XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 p
 .ends mdac_half_tg_top
 
 * only has to pull the outputs to VCM within a phase
+* half of the stage-1 reset, for half the fold current
 .subckt mdac_half_tg_reset A B G GB VDD VSS
-XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends mdac_half_tg_reset
 
 * ------------------------------------------------------------------ DAC decode

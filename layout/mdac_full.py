@@ -510,22 +510,22 @@ def network_rows():
     input_p = [chain(switch("INP", "BSP", "SB", 8, 7.0), switch("INP", "BFP", "SB", 8, 7.0)),
                chain(switch("INN", "BFN", "SB", 8, 7.0), switch("INN", "BSN", "SB", 8, 7.0))]
 
-    other_n = [Segment(["OUTP", "VCM"], ["AB"], 2.0, 0.35),
+    other_n = [Segment(["OUTP", "VCM", "OUTP"], ["AB", "AB"], 6.0, 0.35),
                Segment(["BFP", "OUTP"], ["A"], 6.0, 0.35),
                Segment(["VREFP", "BSP", "VREFN"], ["SELP", "SELN"], 6.0, 0.35),
                Segment(["BSP", "VCM"], ["SELZ"], 6.0, 0.35),
                Segment(["VCM", "BSN"], ["SELZ"], 6.0, 0.35),
                Segment(["VREFP", "BSN", "VREFN"], ["SELN", "SELP"], 6.0, 0.35),
                Segment(["OUTN", "BFN"], ["A"], 6.0, 0.35),
-               Segment(["VCM", "OUTN"], ["AB"], 2.0, 0.35)]
-    other_p = [Segment(["OUTP", "VCM"], ["A"], 4.0, 0.35),
+               Segment(["OUTN", "VCM", "OUTN"], ["AB", "AB"], 6.0, 0.35)]
+    other_p = [Segment(["OUTP", "VCM", "OUTP", "VCM", "OUTP"], ["A"] * 4, 6.0, 0.35),
                Segment(["BFP", "OUTP", "BFP"], ["AB", "AB"], 6.0, 0.35),
                Segment(["BSP", "VREFP", "BSP", "VREFN", "BSP", "VCM", "BSP"],
                        ["SELPB", "SELPB", "SELNB", "SELNB", "SELZB", "SELZB"], 6.0, 0.35),
                Segment(["BSN", "VCM", "BSN", "VREFP", "BSN", "VREFN", "BSN"],
                        ["SELZB", "SELZB", "SELNB", "SELNB", "SELPB", "SELPB"], 6.0, 0.35),
                Segment(["BFN", "OUTN", "BFN"], ["AB", "AB"], 6.0, 0.35),
-               Segment(["VCM", "OUTN"], ["A"], 4.0, 0.35)]
+               Segment(["OUTN", "VCM", "OUTN", "VCM", "OUTN"], ["A"] * 4, 6.0, 0.35)]
 
     decode_n = [Segment(["SELPB", None, "VSS", "SELP"], ["A", "H", "SELPB"], 1.0, 0.15),
                 Segment(["SELZB", None, None, "VSS"], ["A", "L", "HB"], 1.5, 0.15),
