@@ -106,6 +106,59 @@ that level, rather than from the clock generator's P1EB, would move the
 comparators' instant towards the MDAC's; it is the next attempt and was not
 run.
 
+1.3 OTA left open-loop in the non-overlap gap
+---------------------------------------------
+
+The output reset opened with S and the flip switch closed only with A, so
+for the 2.6 ns gap between them the stage-1 OTA had no feedback. As S fell,
+the 48/120 input switches put about 280 fC (PMOS) against 24 fC (NMOS) on
+the floating bottom plates, the open-loop OTA drove its outputs towards a
+rail, and the folding nodes and boosters had to recover from there in the
+amplify phase. The output reset is now gated by A, so it holds the outputs
+at VCM whenever A is low, through both gaps. At 2/4 the reset could not hold
+the OTA's open-loop fold current, about 40 uA, and is now 12/24 in stage 1
+and 6/12 in the half stage. The input switch is sized from the bandwidth
+that it needs rather than for the lowest resistance: 300 Ohm on each 200 fF
+keeps the tracking lag of a full-scale 5 MHz input within a quarter LSB, and
+the low-threshold 24/56 gate reads 270 Ohm at ss_cold (switches), with less
+than half the channel charge of the 48/120 gate. A transient of the gate
+alone at tt (a private deck, not a bench of the project: 50 Ohm source,
+200 fF plate to ground, 50 ps gate edges) gave -32, -6 and +36 fC on the
+plate at 0.45, 0.85 and 1.25 V against -58, -8 and +69 fC for 48/120.
+
+The table gives the differential stage-1 output through the gap at ss_cold
+with +0.75 V in, whose residue settles at +0.70 V (signoff sim residue at
+ss_cold, stage 1 extracted, the input edge at 1377.35 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - time after the fall of P1E
+     - 1.0 ns
+     - 2.0 ns
+     - 2.5 ns
+     - most negative, to 1 ns after P2E rises
+   * - reset with S, 48/120 input switch (commit e4e6431)
+     - -0.081 V
+     - -0.478 V
+     - -0.703 V
+     - -0.930 V
+   * - reset gated by A at 2/4, 24/56 input switch (commit a4130a9)
+     - -0.085 V
+     - -0.298 V
+     - -0.356 V
+     - -0.421 V
+   * - reset gated by A at 12/24 (commit a5642b4)
+     - -0.037 V
+     - -0.069 V
+     - -0.073 V
+     - -0.110 V
+
+With the 12/24 reset the stage-1 output moved 0.0045 % of full scale from
+the middle of the amplify phase to 3 ns before its end at ss_cold, against
+0.0070 % with the 2/4 reset, and 0.039 % against 0.095 % at 20 MS/s (same
+runs). The residue errors stayed within 0.001 % of full scale.
+
 2 Comparator
 ============
 
@@ -317,6 +370,25 @@ most 25 mV/ns, forty times slower than the bench's 1 ns step. A VSS shield
 between the input and plate tracks removed the cross-side part (INN to BFP
 from 6.9 to 0.1 fF).
 
+6.5 Junction area of merged fingers
+-----------------------------------
+
+Magic writes the whole diffusion of a node on the terminals of one finger,
+and a dummy whose drain and source share a net carried that node's area a
+second time once the fingers were joined. The merged OTA had 160 um2 of
+junction on each folding node against 85 um2 drawn, 83.9 against 42.6 um2
+on TAIL, and 352 against 186 um2 on VDD. The joined instances also carried
+m = N without mult = N, and the kit scales threshold mismatch by
+1/sqrt(l w mult), so under mismatch a 16-finger pair would have drawn the
+Vth sigma of a single finger. scripts/merge_fingers.py now writes mult
+beside m, gives a transistor whose drain and source share a net no area,
+and spreads the node's drawn total over its neighbours of the same model.
+Every node of the merged OTA, the folding nodes and TAIL among them, now
+matches the drawn diffusion within 5 % (tests/test_merge_fingers.py, on the
+extraction of `make extract`; the figures above are that extraction merged
+by the earlier and the present script). No mismatch sample of the extraction
+was run against the schematic.
+
 7 Mismatch
 ==========
 
@@ -390,8 +462,8 @@ gives a 1.575 ns gap and a 0.318 ns lead at fast and cold, and a 0.564 ns
 lead at its slowest (ss, 1.7 V, 85 C, low R and C). The fast and cold
 crossing is kept as rows of clock_timing and residue.
 
-8.2 Stage-2 residue at the cold corners (open)
-----------------------------------------------
+8.2 Stage-2 residue at the cold corners
+---------------------------------------
 
 With the new bias block the stage-2 residue error (half_error_pct) rose at
 ss_cold from 0.208 % with the old clock generator to 0.272 % with the new
@@ -417,6 +489,70 @@ samples lies between the two and was not found. A slope that steepens in the col
 charge that depends on the signal and on threshold voltage, such as the
 summing-node switch of stage 2 turning off while its input switches are
 still closed; this was not run apart, and the cause stays open.
+
+The cause is the instant at which the measurement read the stage input. The
+early phase falls in about 0.1 ns, and the two comparators of the sampling
+stage, strobed by its complement, start to regenerate within that fall and
+kick the sampled node by up to 5 mV, in proportion to their input and more in
+the cold. The summing-node switch freezes the sampled charge before that
+kick arrives, and the next stage's settled output shows it. Fitted as a line
+in the held input and D, the 33 stage-2 outputs of the ss_cold run below
+leave 0.036 mV rms (0.07 mV worst) with the input read anywhere from 3 to
+0.2 ns before the midpoint of the fall, and 0.95 mV rms (1.7 mV worst) with
+it read at the midpoint. Stage 1 gives 0.025 against 0.73 mV rms, and the
+runs at ss_hot, ff_hot and ff_hot at -40 C agree. The transfer was never too
+steep. The measurement had counted a kick that the next stage does not hold.
+
+measure.residue now reads the input and the output of each stage 0.5 ns
+before the midpoint of the fall, and fails if the early phase is already
+below 90 % of the supply there. The table gives both reads of the tables
+of signoff sim residue at each corner (commit a4130a9, stage 1 extracted).
+The reads before the edge at tt come from a rerun at commit 5a406e8, which
+differs only in the measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - error_pct, at the midpoint
+     - error_pct, 0.5 ns before
+     - half_error_pct, at the midpoint
+     - half_error_pct, 0.5 ns before
+   * - tt
+     - 0.082
+     - 0.085
+     - 0.124
+     - 0.077
+   * - tt at -40 C
+     - 0.208
+     - 0.086
+     - 0.281
+     - 0.085
+   * - ss_cold
+     - 0.166
+     - 0.070
+     - 0.230
+     - 0.076
+   * - ss_hot
+     - 0.060
+     - 0.066
+     - 0.070
+     - 0.064
+   * - ff_hot
+     - 0.080
+     - 0.090
+     - 0.040
+     - 0.086
+   * - ff_hot at -40 C
+     - 0.151
+     - 0.118
+     - 0.215
+     - 0.095
+
+What remains is mostly a DAC step smaller than its ideal 0.8 V. The line fit
+gives 0.7984 to 0.7991 V over the corners, 0.9 to 1.6 mV short, with gains
+within 0.03 % of two. At ss_hot and ff_hot the kick had partly cancelled
+that step, so the earlier read gave less there.
 
 
 9 Run time
