@@ -70,11 +70,12 @@ def deck_text(body, header, netlist):
     raise MeasureError("a deck must hold a .control block or an .end line")
 
 
-def run(name, body, sparse=False):
-    """Run one deck in $SIGNOFF_DIR/name and return (folder, log text)."""
+def run(name, body, sparse=False, netlist=None):
+    """Run one deck in $SIGNOFF_DIR/name and return (folder, log text); netlist
+    stands in for $SIGNOFF_NETLIST."""
     folder = pathlib.Path(environment("SIGNOFF_DIR")) / name
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck_text(body, header_text(sparse), environment("SIGNOFF_NETLIST"))
+    text = deck_text(body, header_text(sparse), netlist or environment("SIGNOFF_NETLIST"))
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
