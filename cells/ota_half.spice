@@ -52,6 +52,11 @@ XS5  VDD    REFP   SHIFTR VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5          
 XS6  SHIFTR VBN    VSS    VSS sky130_fd_pr__nfet_01v8     w=3.25 l=1                ad=0.9425 as=0.9425 pd=7.08  ps=7.08   ; as XS2
 
 * PMOS cascode boosters
+* Each booster is compensated by its own output node, the cascode gates. It
+* crosses over at 159 to 335 MHz with at least 52 degrees, 1.76 to 2.10 times
+* the 83 to 118 MHz closed-loop bandwidth of the stage and flash loads, and
+* below the fold pole, about 1 GHz at tt as read from the main loop's excess
+* phase (booster bench at the four corners, on the schematic).
 XB1  TAILP1 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1                ad=4.64   as=4.64   pd=32.58 ps=32.58  ; PMOS unit, 10 uA
 XB2  DIODP1 SHIFTR TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; gm/ID 14, gm 70 uS (tt), gain about 13 with XB4, half the old gate on the shifter
 XB3  PGATEP SHIFTP TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB2

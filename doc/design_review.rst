@@ -248,3 +248,47 @@ continue those of the plan.
        schematic gave 0.048 % at 20 MS/s at that crossing and 0.085 % at ff,
        1.7 V, 85 C. The crossing run of 2026-12-23 with stage 1 extracted
        gave 0.059 % and 0.117 % (clockpipe crossing table).
+
+4 Review of the built specification
+====================================
+
+The built specification was read again from its cells, layout script,
+extraction, model and benches, with a clean-clone CI run and converter runs
+on transistors beside it. The tags continue. Rows that a later piece of
+work repairs say so in their last column, and nothing of them is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - DNL and INL are the worst of eight random ratio draws seeded alike at
+       every corner, the long histogram applies no ratio mismatch, and SNDR
+       and SFDR run at the mean parameters. With the stage-1 ratio at +3
+       sigma of the measured spread the model's ramp DNL read 0.41 to
+       0.58 LSB.
+     - linearity rows not shown at 3 sigma
+     - Judge DNL, INL, SNDR and SFDR at the +-3 sigma corners of each spread,
+       stage 1 and stage 2 apart, beside a seeded Monte Carlo.
+     - Not built. It is the next repair, on the spread that R18 to R21
+       leave.
+   * - R16
+     - The model's comparator and ratio spreads are constants typed in from
+       runs outside CI, and the MDAC offset spread never reaches the model.
+     - model blind to a resize
+     - The model bench draws its own mismatch in the same run on short decks.
+     - Not built, with R15.
+   * - R17
+     - The settling term is back-solved and reads negative at tt, the ratio
+       takes a reference error for a ratio error, and the OTA gain is one
+       constant.
+     - model terms misnamed
+     - Ratio from a forced-decision or charge measurement with the reference
+       apart, settling from the time-domain residue, gain against swing.
+     - Not built, with R15. The forced-decision ratio of R18 is the
+       measurement that it will take.
