@@ -103,8 +103,25 @@ P1E is still near VCMX plus a threshold, well above half the supply, and the
 slower the edge the earlier that is. A strobe for the two stage-1
 comparators taken from P1E through an inverter whose threshold sits near
 that level, rather than from the clock generator's P1EB, would move the
-comparators' instant towards the MDAC's; it is the next attempt and was not
-run.
+comparators' instant towards the MDAC's.
+
+That strobe was run as attempt 4 (doc/attempts/aperture_skew_4.rst). An
+inverter of lvt 16/0.35 over a 0.42/0.5 NMOS, with its threshold at 1.31 V at
+tt and 1.08 V at ss_cold, fed the two comparators from SE. The aperture deck
+read a skew of 0.717 ns at ss_cold, 0.601 ns at ss_hot, 0.425 ns at tt and
+0.310 ns at ff_hot, against 0.709, 0.635 and 0.415 ns before on the same
+path. The comparators stayed within one 0.05 ns search step of their old
+instant. A strobe from P1E cannot reach the budget. P1E falls from 90 % to 10 % in 86 ps at
+ss_cold, and its local inverse rose 32 ps after P1EB. A strobe taken from P1E
+can therefore gain at most about 55 ps. The MDAC's lead of 0.24 to 0.59 ns is
+not where on the edge its switch opens. It is the sampling network's lag
+behind the input: the summing-node switch alone is 553 Ohm at VCMX at
+ss_cold on 400 fF, which gives 0.22 ns. With the inverter on SE the stage-1
+residue error at tt rose from 0.082 to 0.235 %, with the shape seen in the
+24/48 run. It still read 0.197 % with the comparators put back on SEB.
+Attempt 1 also added gate load to SE, so the SE line, more than decision
+kickback, is the suspect for that rise; this was not run further. The change
+was not applied.
 
 1.3 OTA left open-loop in the non-overlap gap
 ---------------------------------------------
