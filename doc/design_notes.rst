@@ -105,7 +105,7 @@ comparators taken from P1E through an inverter whose threshold sits near
 that level, rather than from the clock generator's P1EB, would move the
 comparators' instant towards the MDAC's.
 
-That strobe was run as attempt 4 (doc/attempts/aperture_skew_4.rst). An
+That strobe was run as the fourth attempt of the aperture row. An
 inverter of lvt 16/0.35 over a 0.42/0.5 NMOS, with its threshold at 1.31 V at
 tt and 1.08 V at ss_cold, fed the two comparators from SE. The aperture deck
 read a skew of 0.717 ns at ss_cold, 0.601 ns at ss_hot, 0.425 ns at tt and
@@ -120,8 +120,8 @@ ss_cold on 400 fF, which gives 0.22 ns. With the inverter on SE the stage-1
 residue error at tt rose from 0.082 to 0.235 %, with the shape seen in the
 24/48 run. It still read 0.197 % with the comparators put back on SEB.
 Attempt 1 also added gate load to SE, so the SE line, more than decision
-kickback, is the suspect for that rise; this was not run further. The change
-was not applied.
+kickback, is the suspect for that rise. This was not run further, and the
+change was not applied.
 
 1.3 OTA left open-loop in the non-overlap gap
 ---------------------------------------------
