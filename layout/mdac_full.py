@@ -391,6 +391,14 @@ def cmfb_full():
 OTA_PORTS = ["VDD", "VSS", "OUTP", "OUTN", "CMC", "INP", "INN", "VBN", "VBNC", "VBP", "VBPC"]
 OTA_SLOTS = ["CMC", "VSS", "INN", "VBN", "INP", "VDD", "OUTP", "VBNC", "OUTN", "VBP", "VBPC"]
 
+# Inner spines alternate between the lower band (sinks, NMOS cascodes and
+# their boosters) and the upper band (fold, shift and PMOS booster nets), so
+# no booster output, shifted node or fold node runs beside another that
+# shares its height. The empty slot parts the quiet bias spines from them.
+OTA_INNER = ["TAIL", "REFP", "MIDP", "REFN", "MIDN", "TAILP1", "TAILP2", None,
+             "FOLDP", "SINKP", "SHIFTP", "DIODN1", "PGATEP", "NGATEP", "DIODP1", "TAILN1", "SHIFTR",
+             "TAILN2", "DIODP2", "NGATEN", "PGATEN", "DIODN2", "SHIFTN", "SINKN", "FOLDN"]
+
 
 def ota_rows():
     pair_a = fingers("FOLDN", "INP", "TAIL", 2, 1.75, 0.5)      # XM1
@@ -410,11 +418,11 @@ def ota_rows():
 
     def bias_n(first, second):
         return Segment([first, "VSS", second], ["VBN"] * 2, 3.25, 1.0)
-    boost_n = [Segment(["DIODN1", "VSS", "NGATEP"], ["DIODN1"] * 2, 0.5, 0.5),
-               Segment(["DIODP1", "VSS", "PGATEP"], ["DIODP1"] * 2, 2.0, 0.5),
-               bias_n("SHIFTP", "MIDP"), bias_n("REFN", "SHIFTR"), bias_n("MIDP", "SHIFTN"),
-               Segment(["PGATEN", "VSS", "DIODP2"], ["DIODP2"] * 2, 2.0, 0.5),
-               Segment(["NGATEN", "VSS", "DIODN2"], ["DIODN2"] * 2, 0.5, 0.5)]
+    boost_nn = [Segment(["DIODN1", "VSS", "NGATEP"], ["DIODN1"] * 2, 0.5, 0.5),
+                Segment(["NGATEN", "VSS", "DIODN2"], ["DIODN2"] * 2, 0.5, 0.5)]
+    boost_np = [Segment(["DIODP1", "VSS", "PGATEP"], ["DIODP1"] * 2, 2.0, 0.5),
+                bias_n("SHIFTP", "MIDP"), bias_n("REFN", "SHIFTR"), bias_n("MIDP", "SHIFTN"),
+                Segment(["PGATEN", "VSS", "DIODP2"], ["DIODP2"] * 2, 2.0, 0.5)]
 
     shifters = [Segment(["MIDN", "REFN"], ["VBNC"], 2.0, 0.5),
                 Segment(["SHIFTP", "VDD", "SHIFTN"], ["FOLDP", "FOLDN"], 2.0, 0.5),
@@ -437,10 +445,16 @@ def ota_rows():
                 Segment(["REFP", "MIDP"], ["VBPC"], 4.0, 0.5),
                 Segment(["NGATEN", "TAILN2", "DIODN2"], ["SINKN", "REFN"], 8.0, 0.5)]
 
-    return [Row("n", False, shifters), Row("n", False, boost_n), Row("n", False, cascodes, ("SINKP", "OUTP", "OUTN", "SINKN")),
-            Row("n", False, [cmc_sinks]), Row("n", False, [sinks]), Row("n", True, [pair]),
-            Row("p", False, [sources]), Row("p", False, cascodes_p), Row("p", False, bias_p),
-            Row("p", True, boost_p), Row("p", False, boost_pn)]
+    # Each booster's NMOS half sits in the n row next to its PMOS half, with
+    # its cascodes one row further on, so the booster outputs, the mirror
+    # diodes and the shifted fold nodes run a few rows instead of the height
+    # of the cell. The input pair and the shifters share the upper n band with
+    # the feedforward capacitors, which keeps the fold nodes short too.
+    return [Row("n", False, [cmc_sinks]), Row("n", False, [sinks]),
+            Row("n", False, cascodes, ("SINKP", "OUTP", "OUTN", "SINKN")), Row("n", False, boost_nn),
+            Row("p", False, boost_pn), Row("p", False, bias_p), Row("p", False, [sources]),
+            Row("p", False, cascodes_p), Row("p", True, boost_p),
+            Row("n", False, boost_np), Row("n", False, shifters), Row("n", True, [pair])]
 
 
 def centred(rows):
@@ -458,7 +472,7 @@ def draw_centred_rows(sheet, spines, rows, x0, y0):
     return y, x0 + width
 
 
-OTA_ORDER = spine_order(ota_rows(), OTA_SLOTS)
+OTA_ORDER = spine_order(ota_rows(), OTA_SLOTS + OTA_INNER)
 
 
 def ota_full():
