@@ -4,7 +4,7 @@
 * Devices are multiples of the bias block's units, so every mirror ratio is a
 * unit count (m scales the device, mult its mismatch). At IBIAS = 10 uA the
 * tail carries 160 uA, each cascode branch 80 uA and each top source 160 uA.
-* The boosters, level shifters and level replicas add 55 uA (375 uA from VDD).
+* The boosters, level shifters and level replicas add 85 uA (405 uA from VDD).
 * CMC drives half of each bottom sink, so a rising output common mode raises
 * CMC and pulls the outputs down.
 
@@ -50,34 +50,35 @@ XS5  VDD    REFP   SHIFTR VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5          
 XS6  SHIFTR VBN    VSS    VSS sky130_fd_pr__nfet_01v8     w=3.25 l=1                ad=0.9425 as=0.9425 pd=7.08  ps=7.08   ; as XS2
 
 * PMOS cascode boosters
-XB1  TAILP1 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1                ad=4.64   as=4.64   pd=32.58 ps=32.58  ; PMOS unit, 10 uA
-XB2  DIODP1 SHIFTR TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; gm/ID 14, gm 70 uS (tt), gain about 13 with XB4, half the old gate on the shifter
-XB3  PGATEP SHIFTP TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB2
-XB4  DIODP1 DIODP1 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5              ad=0.58   as=0.58   pd=4.58  ps=4.58   ; same W/L for a low PGATE at ss_cold, a quarter of the gate for a mirror pole near 1 GHz
-XB5  PGATEP DIODP1 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5              ad=0.58   as=0.58   pd=4.58  ps=4.58   ; as XB4
-XB6  TAILP2 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1                ad=4.64   as=4.64   pd=32.58 ps=32.58  ; as XB1
-XB7  DIODP2 SHIFTR TAILP2 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB2
-XB8  PGATEN SHIFTN TAILP2 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5              ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB2
-XB9  DIODP2 DIODP2 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5              ad=0.58   as=0.58   pd=4.58  ps=4.58   ; as XB4
-XB10 PGATEN DIODP2 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5              ad=0.58   as=0.58   pd=4.58  ps=4.58   ; as XB4
+XB1  TAILP1 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1   m=2  mult=2  ad=4.64   as=4.64   pd=32.58 ps=32.58  ; two PMOS units, 20 uA, doubled with the pair for the drawn gate wiring
+XB2  DIODP1 SHIFTR TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 m=2  mult=2  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; gm/ID 14, gm 140 uS (tt), gain about 13 with XB4, two fingers so it crosses over above the loop bandwidth through the drawn gate wiring
+XB3  PGATEP SHIFTP TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 m=2  mult=2  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB2
+XB4  DIODP1 DIODP1 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5 m=2  mult=2  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; same W/L for a low PGATE at ss_cold, a quarter of the gate for a mirror pole near 1 GHz
+XB5  PGATEP DIODP1 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5 m=2  mult=2  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; as XB4
+XB6  TAILP2 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1   m=2  mult=2  ad=4.64   as=4.64   pd=32.58 ps=32.58  ; as XB1
+XB7  DIODP2 SHIFTR TAILP2 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 m=2  mult=2  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB2
+XB8  PGATEN SHIFTN TAILP2 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 m=2  mult=2  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB2
+XB9  DIODP2 DIODP2 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5 m=2  mult=2  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; as XB4
+XB10 PGATEN DIODP2 VSS    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5 m=2  mult=2  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; as XB4
 
 * shifter feedforward
-* The follower's pole at SHIFTP (about 1.2 GHz) cost 12 degrees of booster
-* margin. A capacitor four times the booster's input gate across each
-* follower passes the fold node at the follower's own gain of 0.85, so that
-* pole and its zero cancel.
-XF1  SHIFTP FOLDP  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XF2  SHIFTN FOLDN  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+* The follower's pole at SHIFTP cost about 12 degrees of booster margin. A
+* capacitor across each follower passes the fold node to SHIFTP, so the pole
+* meets a zero near it. It is sized for the drawn load of SHIFTP (the booster
+* gates and about 35 fF of wiring). A larger one gains little margin and
+* loads the fold node.
+XF1  SHIFTP FOLDP  sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XF2  SHIFTN FOLDN  sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * NMOS cascode boosters
-XB11 TAILN1 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=8    l=1                ad=2.32   as=2.32   pd=16.58 ps=16.58  ; half PMOS unit, 5 uA
-XB12 DIODN1 REFN   TAILN1 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; gm/ID 16, 0.35 uA/um at L=0.5 (tt), gm/gds 103, standard VT to shift up to the cascode gate
-XB13 NGATEP SINKP  TAILN1 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB12
-XB14 DIODN1 DIODN1 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5              ad=0.145  as=0.145  pd=1.58  ps=1.58   ; gm/ID 12 (tt), a quarter of the first gate
-XB15 NGATEP DIODN1 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5              ad=0.145  as=0.145  pd=1.58  ps=1.58   ; as XB14
-XB16 TAILN2 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=8    l=1                ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB11
-XB17 DIODN2 REFN   TAILN2 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB12
-XB18 NGATEN SINKN  TAILN2 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5              ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB12
-XB19 DIODN2 DIODN2 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5              ad=0.145  as=0.145  pd=1.58  ps=1.58   ; as XB14
-XB20 NGATEN DIODN2 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5              ad=0.145  as=0.145  pd=1.58  ps=1.58   ; as XB14
+XB11 TAILN1 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1                ad=4.64   as=4.64   pd=32.58 ps=32.58  ; PMOS unit, 10 uA, doubled with the pair for the drawn gate wiring
+XB12 DIODN1 REFN   TAILN1 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5 m=2  mult=2  ad=2.32   as=2.32   pd=16.58 ps=16.58  ; gm/ID 16, 0.35 uA/um at L=0.5 (tt), gm/gds 103, standard VT to shift up to the cascode gate
+XB13 NGATEP SINKP  TAILN1 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5 m=2  mult=2  ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB12
+XB14 DIODN1 DIODN1 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5 m=2  mult=2  ad=0.145  as=0.145  pd=1.58  ps=1.58   ; gm/ID 12 (tt), a quarter of the first gate
+XB15 NGATEP DIODN1 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5 m=2  mult=2  ad=0.145  as=0.145  pd=1.58  ps=1.58   ; as XB14
+XB16 TAILN2 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1                ad=4.64   as=4.64   pd=32.58 ps=32.58  ; as XB11
+XB17 DIODN2 REFN   TAILN2 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5 m=2  mult=2  ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB12
+XB18 NGATEN SINKN  TAILN2 VDD sky130_fd_pr__pfet_01v8     w=8    l=0.5 m=2  mult=2  ad=2.32   as=2.32   pd=16.58 ps=16.58  ; as XB12
+XB19 DIODN2 DIODN2 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5 m=2  mult=2  ad=0.145  as=0.145  pd=1.58  ps=1.58   ; as XB14
+XB20 NGATEN DIODN2 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.5 m=2  mult=2  ad=0.145  as=0.145  pd=1.58  ps=1.58   ; as XB14
 .ends ota_full

@@ -12,7 +12,10 @@
 #   ota XM3, XM4      16/1      m=16       16 fingers of 16, interdigitated
 #   ota XM5, XM6      4/0.25    m=8        8 fingers of 4
 #   ota XM7, XM8      2/0.25    m=8        8 fingers of 2
-#   ota XB1, XB6      16/1                 2 fingers of 8
+#   ota XB1, XB6      16/1      m=2        4 fingers of 8
+#   ota XB11, XB16    16/1                 2 fingers of 8
+#   ota XB pairs      m=2                  2 fingers of the schematic width, about one output strip
+#   ota XB mirrors    m=2                  2 fingers of the schematic width, about one output strip
 #   ota XR3, XR4      m=2                  2 fingers of the schematic width
 #   input switches    24/0.35, 56/0.35     4 fingers of 6 (n), 8 fingers of 7 (p)
 #   summing switches  12/0.35, 24/0.35     2 and 4 fingers of 6
@@ -418,11 +421,12 @@ def ota_rows():
 
     def bias_n(first, second):
         return Segment([first, "VSS", second], ["VBN"] * 2, 3.25, 1.0)
-    boost_nn = [Segment(["DIODN1", "VSS", "NGATEP"], ["DIODN1"] * 2, 0.5, 0.5),
-                Segment(["NGATEN", "VSS", "DIODN2"], ["DIODN2"] * 2, 0.5, 0.5)]
-    boost_np = [Segment(["DIODP1", "VSS", "PGATEP"], ["DIODP1"] * 2, 2.0, 0.5),
+    def mirror(diode, output, width):
+        return Segment([diode, "VSS", output, "VSS", diode], [diode] * 4, width, 0.5)
+    boost_nn = [mirror("DIODN1", "NGATEP", 0.5), mirror("DIODN2", "NGATEN", 0.5)]
+    boost_np = [mirror("DIODP1", "PGATEP", 2.0),
                 bias_n("SHIFTP", "MIDP"), bias_n("REFN", "SHIFTR"), bias_n("MIDP", "SHIFTN"),
-                Segment(["PGATEN", "VSS", "DIODP2"], ["DIODP2"] * 2, 2.0, 0.5)]
+                mirror("DIODP2", "PGATEN", 2.0)]
 
     shifters = [Segment(["MIDN", "REFN"], ["VBNC"], 2.0, 0.5),
                 Segment(["SHIFTP", "VDD", "SHIFTN"], ["FOLDP", "FOLDN"], 2.0, 0.5),
@@ -435,15 +439,17 @@ def ota_rows():
     cascodes_p = [dummies(fingers("OUTP", "PGATEP", "FOLDP", 8, 4.0, 0.25)),
                   dummies(fingers("OUTN", "PGATEN", "FOLDN", 8, 4.0, 0.25))]
 
-    bias_p = [dummies(Segment(["VDD", "TAILP1", "VDD", "TAILN1"], ["VBP"] * 3, 8.0, 1.0), right=False),
+    bias_p = [dummies(Segment(["VDD", "TAILP1", "VDD", "TAILP1", "VDD", "TAILN1", "VDD"], ["VBP"] * 6, 8.0, 1.0), right=False),
               Segment(["REFP", "VDD", "MIDN", "VDD"], ["VBP"] * 3, 8.0, 1.0),
-              dummies(Segment(["TAILN2", "VDD", "TAILP2", "VDD"], ["VBP"] * 3, 8.0, 1.0), left=False)]
+              dummies(Segment(["VDD", "TAILN2", "VDD", "TAILP2", "VDD", "TAILP2", "VDD"], ["VBP"] * 6, 8.0, 1.0), left=False)]
 
-    boost_p = [Segment(["DIODP1", "TAILP1", "PGATEP"], ["SHIFTR", "SHIFTP"], 4.0, 0.5),
-               Segment(["PGATEN", "TAILP2", "DIODP2"], ["SHIFTN", "SHIFTR"], 4.0, 0.5)]
-    boost_pn = [Segment(["DIODN1", "TAILN1", "NGATEP"], ["REFN", "SINKP"], 8.0, 0.5),
+    def pair_of(diode, tail, output, reference, sense, width):
+        return Segment([diode, tail, output, tail, diode], [reference, sense, sense, reference], width, 0.5)
+    boost_p = [pair_of("DIODP1", "TAILP1", "PGATEP", "SHIFTR", "SHIFTP", 4.0),
+               pair_of("DIODP2", "TAILP2", "PGATEN", "SHIFTR", "SHIFTN", 4.0)]
+    boost_pn = [pair_of("DIODN1", "TAILN1", "NGATEP", "REFN", "SINKP", 8.0),
                 Segment(["REFP", "MIDP"], ["VBPC"], 4.0, 0.5),
-                Segment(["NGATEN", "TAILN2", "DIODN2"], ["SINKN", "REFN"], 8.0, 0.5)]
+                pair_of("DIODN2", "TAILN2", "NGATEN", "REFN", "SINKN", 8.0)]
 
     # Each booster's NMOS half sits in the n row next to its PMOS half, with
     # its cascodes one row further on, so the booster outputs, the mirror
@@ -483,7 +489,7 @@ def ota_full():
     top, right = draw_centred_rows(sheet, spines, rows, x0, 0)
 
     # shifter feedforward capacitors, bottom plates on the fold nodes
-    side = 5.5
+    side = 7.5
     y = top + 2.0
     middle = (x0 + right) / 2
     for n, (net, fold) in enumerate([("SHIFTP", "FOLDP"), ("SHIFTN", "FOLDN")]):
