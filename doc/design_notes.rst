@@ -406,6 +406,30 @@ extraction of `make extract`; the figures above are that extraction merged
 by the earlier and the present script). No mismatch sample of the extraction
 was run against the schematic.
 
+6.6 Booster crossover on the drawn stage 1
+------------------------------------------
+
+On the first extraction of the drawn stage-1 OTA the boosters crossed over at
+57 to 64 MHz at tt (booster bench), against 125 MHz of closed-loop bandwidth,
+where the schematic gave 228 to 295 MHz. The booster NMOS halves sat in the
+lowest n row and the PMOS halves in the top p rows, so every booster output,
+mirror diode and shifted fold node ran a metal3 spine the height of the cell
+beside another such spine. Each booster output carried about 50 fF of wiring
+against about 30 fF of cascode gate, and SHIFTP and SHIFTN 68 fF each.
+
+The OTA is now drawn in two n bands with the p band between them, each
+booster's halves in neighbouring rows and the shifters and the input pair
+beside the feedforward capacitors, and the inner spines alternate between
+the lower and the upper band. That brought the booster outputs to about
+29 fF, the shifted nodes to 37 fF and the fold nodes from 130 to 96 fF, and
+the crossover to 94 MHz at tt. The boosters then got twice their gm and tail
+current (30 uA more in the OTA), and XF1 and XF2 were sized for the drawn
+SHIFTP load. The lowest crossover is now 1.42 to 1.53 times the closed-loop
+bandwidth over tt, ss_cold, ss_hot and ff_hot, with 49.4 degrees or more of
+booster margin. The PMOS boosters set both figures. Their margin falls as
+the crossover nears the fold pole, which lies inside every booster loop.
+Both steps have their own records (Stage-1 gain boosters, attempts 1 and 2).
+
 7 Mismatch
 ==========
 
