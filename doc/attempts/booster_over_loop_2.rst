@@ -82,6 +82,21 @@ and half with the doubled boosters. The largest drift is at the top of the
 range (Vin +0.8 V, D = +1), where the output moves by 0.09 mV between the
 middle of the amplify phase and 3 ns before its end.
 
+A whole run of ``signoff run signoff/mdac_full.toml`` on the same commit
+ended in SIGNOFF PASS (DRC, LVS, extraction, the residue row and its planted
+fault). Its residue figures over the four corners are given below.
+
+=========  =============  ==================  ================
+Corner     error_pct (%)  settle_drift (%)    half_error (%)
+=========  =============  ==================  ================
+tt         0.0826         0.0057              0.0768
+ss_cold    0.0678         0.0061              0.0766
+ss_hot     0.0676         0.0058              0.0635
+ff_hot     0.0878         0.0054              0.0857
+=========  =============  ==================  ================
+
+The OTA grew from 14670 to 14836 um2.
+
 4 Outcome
 ---------
 
