@@ -95,7 +95,7 @@ ss_hot     0.0676         0.0058              0.0635
 ff_hot     0.0878         0.0054              0.0857
 =========  =============  ==================  ================
 
-The OTA grew from 14670 to 14836 um2.
+The OTA measures 14836 um2, against 14670 um2 in attempt 1.
 
 4 Outcome
 ---------
