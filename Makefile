@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all tables test check signoff convert crossings mismatch model_long plots clean
+.PHONY: all tables test check signoff convert crossings mismatch mismatch_split model_long plots clean
 all: tables rtl
 
 include mk/rtl.mk mk/flow.mk
@@ -89,7 +89,17 @@ plots:
 crossings:
 	$(PYTHON) scripts/crossings.py
 
-# fixed-seed mismatch runs, outside CI (about 290 CPU-minutes)
+# fixed-seed mismatch runs, outside CI (about 265 CPU-minutes)
 mismatch:
 	signoff sim long/mismatch.toml mismatch_mdac --corner tt --samples 30
 	signoff sim long/mismatch.toml mismatch_trips --corner tt --samples 30
+
+# the MDAC mismatch run once for each part alone, outside CI (about 30
+# CPU-minutes a part)
+MISMATCH_PARTS := capacitors ota switches all
+
+mismatch_split:
+	for part in $(MISMATCH_PARTS); do \
+	    signoff sim long/mismatch_split.toml mismatch_split --corner tt --samples 30 -j 3 -D part=$$part \
+	        --out build/signoff/mismatch_split-$$part || exit 1; \
+	done

@@ -72,7 +72,7 @@ def deck_text(body, header, netlist):
 
 def run(name, body, sparse=False, netlist=None):
     """Run one deck in $SIGNOFF_DIR/name and return (folder, log text); netlist
-    stands in for $SIGNOFF_NETLIST."""
+    stands in for $SIGNOFF_NETLIST when given."""
     folder = pathlib.Path(environment("SIGNOFF_DIR")) / name
     folder.mkdir(parents=True, exist_ok=True)
     text = deck_text(body, header_text(sparse), netlist or environment("SIGNOFF_NETLIST"))

@@ -204,6 +204,7 @@ below.
 | `make plots` | the datasheet's curves in doc/ from the typical-corner run folders of the last sign-off run |
 | `make crossings` | the block benches at the six corner crossings, outside CI, into doc/crossings_table.rst |
 | `make mismatch` | the MDAC ratio and offset and the in-place trip points with 30 mismatch samples, outside CI |
+| `make mismatch_split` | the MDAC ratio and offset run once for each part's mismatch alone (capacitors, OTA, switches) and once with all of it, outside CI |
 
 ## 4 Repository
 
