@@ -487,6 +487,97 @@ bias and clock repairs and was not repeated after them: the comparators
 draw no bias current, but their strobes now come from the repaired clock
 generator.
 
+7.4 Ratio spread by part
+------------------------
+
+The bench mismatch_mdac now forces the decisions and takes the effective
+ratio g r from the difference Vout(Vin, 0) - Vout(Vin, +-1) at ten symmetric
+inputs (+-0.04 to +-0.36 V) in shuffled order, each difference divided by
+VREFP - VREFN read at the same instant. The residue is read 3 ns before the
+next stage's sampling edge and again at the edge's midpoint. The held input
+is read 0.5 ns before its own sampling edge, because the input switches'
+injection moves the input port at the edge by 0.6 mV through the 50 Ohm
+source and by 2.3 mV through the half stage's 1 kOhm, which read the
+closed-loop gain 0.2 % and 0.9 % low at tt before the settling fixes.
+
+The comparators and the stage_half loads of the deck are fixed capacitors of
+the same load (394 fF a side at a stage_half input), which cut a sample of
+the design before the settling fixes at tt from 139 s to 52 s. The next
+stage's disturbance at its sampling edge goes with them. On that design
+without mismatch the stage-1 ratio read 3 ns before the edge was -0.004 % on
+the whole deck and -0.005 % on the trimmed one, while the ratio read at the
+edge moved from +0.383 % to -0.007 %.
+
+The command bench mismatch_split (long/mismatch_split.toml) runs the same
+deck and measurement with the mismatch of one part alone: the MIM capacitors
+of both MDAC networks, every transistor of the OTAs and CMFBs, or every
+transistor of the networks. It writes mult=1e12 on every other kit device,
+which removes that device's mismatch and nothing else. Without mismatch the
+rewritten netlist gives the same figures to the last printed digit, and a
+sample keeps the draws of the whole run. The table lists mean and sigma over
+30 samples at tt on the schematic (make mismatch_split, run of 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Stage-1 ratio, before the edge (%)
+     - Stage-1 ratio, at the edge (%)
+     - Half-stage ratio, before the edge (%)
+     - Half-stage ratio, at the edge (%)
+     - Stage-1 offset (mV)
+     - Half-stage offset (mV)
+   * - capacitors
+     - -0.0120, 0.0558
+     - -0.0134, 0.0558
+     - -0.0268, 0.0788
+     - -0.0293, 0.0788
+     - +0.0007, 0.0036
+     - -0.0006, 0.0049
+   * - OTA
+     - -0.0179, 0.0008
+     - -0.0193, 0.0009
+     - -0.0219, 0.0008
+     - -0.0244, 0.0008
+     - +0.357, 3.038
+     - +0.943, 4.187
+   * - switches
+     - -0.0177, 0.00003
+     - -0.0192, 0.00005
+     - -0.0214, 0.00005
+     - -0.0239, 0.00007
+     - -0.072, 0.415
+     - -0.062, 0.519
+   * - all
+     - -0.0122, 0.0556
+     - -0.0134, 0.0556
+     - -0.0272, 0.0785
+     - -0.0299, 0.0783
+     - +0.280, 3.107
+     - +0.898, 4.240
+
+The capacitors give the whole ratio spread, and the transistors move the
+ratio by less than 0.001 %. The parts' variances add up to that of the whole
+run, and sample by sample the whole run's ratio is the sum of the parts'
+within 0.0013 %. Before the settling fixes (boosters, outputs held through
+the gaps, input switches) the same run gave the same spreads (0.0558 % and
+0.0787 % with all mismatch on), with the OTA's share of the ratio at
+0.0002 %. The kit's MIM matching (0.47 % um over a 7.07 um unit) gives
+0.067 % for each side's Cs/Cf in stage 1 and 0.094 % in the half stage, and
+the differential residue averages the two sides, which predicts 0.047 % and
+0.067 %. Thirty samples leave about 13 % of uncertainty on a sigma. The
+offsets come from the OTAs, with 0.4 to 0.5 mV from the switches.
+
+On the design before the settling fixes, the deck with its comparators and
+stage_half loads in place (12 samples with all mismatch on, run of
+2026-12-23) gave a ratio sigma of 0.039 % and 0.070 % read 3 ns before the
+edge, and 0.086 % and 0.115 % read at the edge's midpoint, where the next
+stage's sampling moves the output. With the held input also read at its own
+sampling edge and the ratio taken from the D = 0 slope, as the earlier bench
+did, the sigma over ten inputs was 0.099 % and 0.181 %, so the 0.228 % and
+0.286 % of 7.1 came from the earlier bench's reading instants. That check
+was not repeated after the fixes.
+
 8 Clock generator
 =================
 
