@@ -172,7 +172,8 @@ XM2   vdd 0 i2p i2n o2p o2n vrefp vrefn vcm vcmx h2 hb2 l2 lb2
 * load at tt: a stage_half input in its sampling phase (394 fF a side, the
 * load while the output is read), two comparator inputs in reset (7 fF each),
 * and on the clock lines the mean of the on and off gate loads of two
-* stage_half and two comparator strobes. The next stage's own disturbance at
+* stage_half and two comparator strobes, taken while the half-stage output
+* reset was 2/4 and not redone for its 6/12. The next stage's own disturbance at
 * its sampling edge is left out with it, so the figures read at the edge are
 * those of the MDAC alone.
 CL1P  o1p   0  394f

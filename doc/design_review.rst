@@ -292,3 +292,71 @@ work repairs say so in their last column, and nothing of them is built yet.
        apart, settling from the time-domain residue, gain against swing.
      - Not built, with R15. The forced-decision ratio of R18 is the
        measurement that it will take.
+   * - R20
+     - The output reset opened with S and the flip switch closed only with
+       A, so the OTA ran open-loop through the gap while the 48/120 input
+       switches kicked the floating bottom plates. At ss_cold with +0.75 V
+       in, the outputs reached -0.93 V differential against a final
+       +0.70 V.
+     - slow recovery in every amplify phase
+     - The output reset is gated by A and holds the outputs through both
+       gaps, 12/24 in stage 1 and 6/12 in the half stage. The input switch
+       is a 24/56 low-threshold gate sized from its bandwidth (300 Ohm holds
+       a quarter LSB at 5 MHz) with less than half the channel charge
+       (clockpipe design notes, section 1.3).
+     - The input_switch row (at most 300 Ohm) in switches. residue at
+       ss_cold: the outputs stay within -0.11 V in the gap, and the
+       residue_settling rows hold the output still from the middle of
+       the amplify phase on.
+   * - R21
+     - Merged fingers carried m = N without mult = N, so under mismatch a
+       16-finger pair would draw a single finger's Vth sigma, and shorted
+       dummies carried their node's diffusion again (+75 um2 on each
+       folding node).
+     - extraction heavier than drawn, mismatch wrong
+     - scripts/merge_fingers.py writes mult beside m and gives shorted
+       dummies no area (clockpipe design notes, section 6.5).
+     - tests/test_merge_fingers.py compares every node of the merged OTA
+       with the drawn diffusion (within 5 %, FOLDP, FOLDN and TAIL among
+       them). No mismatch sample of the extraction was run against the
+       schematic.
+   * - R22
+     - The drawn MDAC's summing nodes carry about 40 % of Cs in wiring, the
+       halves are not mirrored, and the script assigns tracks and searches
+       routes.
+     - feedback factor and matching
+     - A redraw with one half mirrored about a central axis.
+     - Not built. The present script changed only for the new switch and
+       booster sizes.
+   * - R23
+     - At ss_hot the output cascode keeps 13 mV of margin and the gain rests
+       on the boosters, and at 20 uA several devices are in triode.
+     - gain at hot and at 20 MS/s
+     - Cascode bias that tracks the saturation voltage plus about 50 mV.
+     - Not built.
+   * - R24
+     - The bias block draws 249 uA so that its lines slew after the ramp,
+       and start-up is shown only with IBIAS rising with the supply.
+     - power and start-up order
+     - Unit diodes and a start-up aid, with late IBIAS and slow ramps run.
+     - Not built.
+   * - R25
+     - The half stage carries 2 to 15 fF of estimated wiring while the drawn
+       stage 1 carries 3.23 pF.
+     - optimistic half-stage loads
+     - Draw the half stage or take its coupling from the stage-1
+       extraction.
+     - Not built. The half-stage booster figures of R19 are on its
+       schematic.
+   * - R26
+     - The aperture row's third attempt failed on the bench's operating
+       point, and the analysis named an untried strobe from P1E through a
+       high-threshold inverter.
+     - row open
+     - That strobe was run as the fourth attempt and not applied: 0.717 ns
+       at ss_cold and 0.601 ns at ss_hot, and 0.235 % residue error at tt.
+       The MDAC's lead is the sampling network's lag behind the input, so
+       a strobe taken from P1E can gain at most about 55 ps of the 0.21 ns
+       needed (clockpipe design notes, section 1.2).
+     - aperture through the model bench at every corner. The row stays in
+       signoff/pending with four attempts in its out_of_reach.
