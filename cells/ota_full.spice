@@ -50,6 +50,13 @@ XS5  VDD    REFP   SHIFTR VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5          
 XS6  SHIFTR VBN    VSS    VSS sky130_fd_pr__nfet_01v8     w=3.25 l=1                ad=0.9425 as=0.9425 pd=7.08  ps=7.08   ; as XS2
 
 * PMOS cascode boosters
+* Each booster is compensated by its own output node, the cascode gates and
+* about 29 fF of drawn wiring. Drawn, the lowest booster crossover is 121 to
+* 183 MHz over the four corners, with at least 49 degrees, 1.42 to 1.53
+* times the 85 to 120 MHz closed-loop bandwidth (booster bench, extracted).
+* The PMOS boosters set both figures. Their margin falls as the crossover
+* nears the fold pole, which lies inside every booster loop, so a heavier
+* fold node costs booster margin first.
 XB1  TAILP1 VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1   m=2  mult=2  ad=4.64   as=4.64   pd=32.58 ps=32.58  ; two PMOS units, 20 uA, doubled with the pair for the drawn gate wiring
 XB2  DIODP1 SHIFTR TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 m=2  mult=2  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; gm/ID 14, gm 140 uS (tt), gain about 13 with XB4, two fingers so it crosses over above the loop bandwidth through the drawn gate wiring
 XB3  PGATEP SHIFTP TAILP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 m=2  mult=2  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XB2
