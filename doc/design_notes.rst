@@ -226,6 +226,26 @@ summing nodes and OTA outputs as ports, and the loop benches instantiate
 those three cells with real stage_half and flash loads. ota_loop at tt read
 91.606 dB and 76.117 degrees before and after the split.
 
+3.4 Gain-boost doublet inside the loop bandwidth
+------------------------------------------------
+
+The 300 fF capacitors of section 3.2 put the PMOS booster's crossover near
+22 MHz, far inside the stage's closed-loop bandwidth near 175 MHz at tt.
+After the main loop had settled, the boosters kept moving with a time
+constant near 9 ns, and the half-stage output still moved 0.036 % of full
+scale between the middle of the amplify phase and 3 ns before its end at
+ss_cold (signoff sim residue at ss_cold, commit e4e6431). The capacitors
+were removed and each booster is now compensated by its own output node.
+The cascodes are L 0.25 so that their gates load it little, the PMOS
+booster pairs are low-threshold 4/0.5 with mirrors of a quarter of the gate
+for a mirror pole near 1 GHz, and MIM capacitors across the level-shift
+followers (XF1, XF2) cancel the followers' pole. On the schematic the
+boosters then crossed over at 228 to 295 MHz at tt, and the same half-stage
+move fell to 0.0027 % (commit a4130a9). The drawn stage 1 needed more
+(section 6.6). The rows residue_settling and half_residue_settling now hold
+that move within 0.02 % of full scale at every corner, and the booster bench
+holds every booster's crossover above the closed-loop bandwidth.
+
 4 Bias
 ======
 
@@ -454,6 +474,12 @@ is 0.228 % in stage 1 and 0.286 % in the half stage, still above 0.13 and
 0.26 %. The stage-1 offset is -8.6 to +9.4 mV at mean +-3 sigma, within its
 10 mV line.
 
+Section 7.4 replaces that reading. With the decisions forced and the
+residue read before the next stage's sampling edge, the capacitors alone
+give the whole spread, before the settling fixes as after them. The OTA
+share and the slower settling at 10 MS/s that this section suspected were
+the bench's reading instants.
+
 7.2 Half-stage offset
 ---------------------
 
@@ -515,7 +541,10 @@ transistor of the networks. It writes mult=1e12 on every other kit device,
 which removes that device's mismatch and nothing else. Without mismatch the
 rewritten netlist gives the same figures to the last printed digit, and a
 sample keeps the draws of the whole run. The table lists mean and sigma over
-30 samples at tt on the schematic (make mismatch_split, run of 2026-12-23).
+30 samples at tt on the schematic (make mismatch_split at commit a4130a9,
+with the boosters moved above the loop bandwidth, the outputs held through
+the gaps and the 24/56 input switches, but the 2/4 output reset and the
+first booster currents, run of 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -565,7 +594,8 @@ the gaps, input switches) the same run gave the same spreads (0.0558 % and
 0.0002 %. The kit's MIM matching (0.47 % um over a 7.07 um unit) gives
 0.067 % for each side's Cs/Cf in stage 1 and 0.094 % in the half stage, and
 the differential residue averages the two sides, which predicts 0.047 % and
-0.067 %. Thirty samples leave about 13 % of uncertainty on a sigma. The
+0.067 %. The measured 0.056 % and 0.079 % lie between the two, and thirty
+samples leave about 13 % of uncertainty on a sigma. The
 offsets come from the OTAs, with 0.4 to 0.5 mV from the switches.
 
 On the design before the settling fixes, the deck with its comparators and

@@ -292,6 +292,36 @@ work repairs say so in their last column, and nothing of them is built yet.
        apart, settling from the time-domain residue, gain against swing.
      - Not built, with R15. The forced-decision ratio of R18 is the
        measurement that it will take.
+   * - R18
+     - The mismatch ratio was the slope of three points (two in the half
+       stage) read at the midpoint of the next stage's sampling edge, where
+       the output has already moved, and it read three times the
+       capacitors' spread.
+     - spread misread
+     - mismatch_mdac forces D, takes g r from Vout(Vin, 0) - Vout(Vin, +-1)
+       at ten symmetric inputs in shuffled order, read 3 ns before the edge
+       and at it, each divided by the reference read in the run. The
+       command bench mismatch_split runs each part's mismatch alone
+       (clockpipe design notes, section 7.4).
+     - make mismatch_split, 30 samples at tt, before and after the settling
+       fixes: the capacitors give the whole spread (0.056 % in stage 1,
+       0.079 % in the half stage), and the parts' variances add up to the
+       whole. It ran at 10 MS/s only. The 2.5 MS/s run was not made.
+   * - R19
+     - The PMOS booster crossed over near 22 MHz inside a 175 MHz
+       closed-loop bandwidth and settled with a 9 ns tail.
+     - slow settling tail
+     - The boosters are compensated at their own outputs, with lighter
+       cascode gates and feedforward across the level shifters (clockpipe
+       design notes, section 3.4). In the drawing the booster nets were
+       shortened and the boosters run twice the gm (section 6.6).
+     - The booster bench at every corner, with rows booster_margin and
+       booster_over_loop for each OTA (the drawn stage-1 boosters cross
+       at 1.42 to 1.53 times the closed-loop bandwidth, with at least 49
+       degrees). residue prints the output at the middle of the amplify
+       phase and 3 ns before its end, and residue_settling and
+       half_residue_settling hold their difference within 0.02 % of full
+       scale.
    * - R20
      - The output reset opened with S and the flip switch closed only with
        A, so the OTA ran open-loop through the gap while the 48/120 input
