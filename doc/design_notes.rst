@@ -608,6 +608,14 @@ did, the sigma over ten inputs was 0.099 % and 0.181 %, so the 0.228 % and
 0.286 % of 7.1 came from the earlier bench's reading instants. That check
 was not repeated after the fixes.
 
+On the present design (the 12/24 output reset and the doubled stage-1
+boosters, commit cd37781) the 30-sample run of long/mismatch.toml with all
+mismatch on gave 0.0556 % in stage 1 and 0.0785 % in the half stage, so
+mdac_ratio_mismatch (0.13 %) and half_ratio_mismatch (0.26 %) are met and
+have left signoff/pending. The same run put the stage-1 offset at -8.8 to
++9.6 mV and the half-stage offset at -11.8 to +13.6 mV at mean +-3 sigma,
+which keeps half_offset_mismatch open (section 7.2).
+
 8 Clock generator
 =================
 
