@@ -209,7 +209,7 @@ The table gives the converter at tt (1.8 V, 25 C, 10 MS/s) in the
      - m
    * - model against the extracted stage-1 residue, 33 inputs (mV)
      - at most 2
-     - 0.035
+     - 0.049
      - m, x
 
 5 Corners
@@ -412,10 +412,10 @@ figures are read 0.5 ns before the next stage samples.
      - 200
    * - model against the extracted stage-1 residue, 33 inputs (mV), m and x
      - at most 2
-     - 0.035
+     - 0.049
      - 0.054
      - 0.060
-     - 0.049
+     - 0.035
 
 The fast and cold crossing (ff, 1.9 V, -40 C, low R and C) is held by four
 rows at ff_hot with the temperature at -40 C: non-overlap gap 1.575 ns,

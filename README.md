@@ -75,8 +75,11 @@ signoff/clockpipe.toml ended in SIGNOFF FAIL on one row besides the open
 aperture skew: model_match met its 2 mV limit by a factor of 30 or more, and
 signoff took the figure for one printed without its unit's prefix. The
 figure is in mV, so the bench now lists it as printed (clockpipe.toml), and
-nothing else changed in the circuits or benches. The three planted circuit
-and logic faults of that configuration were caught. Residue figures are
+nothing else changed in the circuits or benches. The `.ci/run` on a clean
+clone of that commit (0fc39bf) gave the same figures, and
+signoff/clockpipe.toml ended in SIGNOFF OPEN with only the aperture skew row
+of signoff/pending open. The three planted circuit and logic faults of that
+configuration were caught in both runs. Residue figures are
 read 0.5 ns before the next stage samples (design notes 8.2).
 
 | figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
@@ -109,7 +112,7 @@ read 0.5 ns before the next stage samples (design notes 8.2).
 | SNDR near Nyquist, sampled noise estimated from .noise (dB), m | model | >= 46 | 49.66 | 49.69 | 49.65 | 49.62 |
 | SFDR near Nyquist (dB, stretch), m | model | >= 58 | 68.3 | 68.7 | 68.6 | 68.1 |
 | largest threshold error that keeps every code (mV), m | model | 180 to 220 | 200 | 200 | 195 | 200 |
-| model against the extracted stage-1 residue, 33 inputs (mV), m and x | model_match | <= 2 | 0.035 | 0.054 | 0.060 | 0.049 |
+| model against the extracted stage-1 residue, 33 inputs (mV), m and x | model_match | <= 2 | 0.049 | 0.054 | 0.060 | 0.035 |
 | logic: words that differ from the ideal quantiser (of 4098) | logic_bench | 0 | 0 | | | |
 | logic: unknown output bits after reset | logic_reset | 0 | 0 | | | |
 | logic: worst setup and hold slack, slow and fast (ns) | flow | >= 0 | 18.60, 0.144 | | | |
@@ -175,11 +178,12 @@ stage's sampling edge. The half-stage offset is 4.2 mV sigma at its input
 ### Run time
 
 Each bench runs on one core a corner, except the model and model_match
-benches, which run their block decks three at a time. The `.ci/run` above
-took 31.3 minutes on 8 cores with an otherwise idle machine: 25.6 minutes
-for the rows of signoff/clockpipe.toml and 5.0 minutes for its three planted
-faults, which signoff runs after the rows. CI still takes a little longer
-than the 30 minutes it aims at (design notes 12).
+benches, which run their block decks three at a time. The `.ci/run` of
+commit b4a7ccb took 31.3 minutes on 8 cores with an otherwise idle machine:
+25.6 minutes for the rows of signoff/clockpipe.toml and 5.0 minutes for its
+three planted faults, which signoff runs after the rows. That of 0fc39bf
+took 38.9 minutes (32.9 for the rows, 5.1 for the faults). CI still takes
+longer than the 30 minutes it aims at (design notes 12).
 
 ## 3 Set-up and use
 
