@@ -23,14 +23,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .residue import decision, stage_waves
+from .residue import decision, sampled_instants, stage_waves
 from .waveform import MeasureError, crossings, logic_level, read_table, run_folder, sample
 
 VREF = 0.8
 REGION = 0.4
 SWING = 0.8
 BEFORE = 3e-9
-HOLD_LEAD = 0.5e-9
 PAIRED = 2e-3
 SYMMETRIC = 5e-3
 
@@ -75,15 +74,16 @@ def conversions(table, stage, first, count, before):
     level, time, vin, vout, input_edges, output_edges = stage_waves(
         table, names["inputs"], names["outputs"], names["input_strobe"], names["output_strobe"])
     reference = table["v(vrefp)"] - table["v(vrefn)"]
+    input_reads = sampled_instants(time, table[names["input_strobe"]], input_edges, level)
     found = []
     for edge in output_edges:
-        earlier = input_edges[input_edges < edge - BEFORE]
-        if not earlier.size or earlier[-1] < first - 1e-12:
+        earlier = np.nonzero(input_edges < edge - BEFORE)[0]
+        if not earlier.size or input_edges[earlier[-1]] < first - 1e-12:
             continue
         instant = edge - before
         chosen = decision(sample(time, table[names["high"]], edge - BEFORE)[0] > level,
                           sample(time, table[names["low"]], edge - BEFORE)[0] > level)
-        found.append(Conversion(earlier[-1], sample(time, vin, earlier[-1] - HOLD_LEAD)[0], chosen,
+        found.append(Conversion(input_edges[earlier[-1]], sample(time, vin, input_reads[earlier[-1]])[0], chosen,
                                 sample(time, vout, instant)[0], sample(time, reference, instant)[0]))
     if len(found) < count:
         raise MeasureError(f"{stage}: {len(found)} conversions after the lead-in, {count} expected")

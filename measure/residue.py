@@ -42,8 +42,9 @@ def decision(high, low):
 
 
 def sampled_instants(time, strobe, edges, level, before=BEFORE):
-    """For each fall of the strobe through level, the instant before it earlier,
-    once the strobe is seen still high there (level is half of the supply)."""
+    """For each fall of the strobe through level, the instant `before` seconds
+    earlier, once the strobe is seen still high there (level is half of the
+    supply)."""
     instants = np.asarray(edges, dtype=float) - before
     low = sample(time, strobe, instants) < 2 * HIGH * level
     if low.any():
