@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 IDEAL = ROOT / "tests" / "cases" / "model_ideal.params"
-NO_RESET = ROOT / "tests" / "cases" / "correction_no_reset.sv"
+NO_RESET = ROOT / "tests" / "cases" / "correction_no_reset.patch"
 FAULT = ROOT / "tests" / "faults" / "stage2_delay.patch"
 VREF = 0.8
 LSB = VREF / 128
@@ -257,8 +257,19 @@ def test_reset_leaves_no_unknown_output(built):
     assert figure(result.stdout, "unknown_outputs") == 0
 
 
+def patched_correction(folder, patch):
+    """A copy of the correction logic with a deliberate test bug applied."""
+    (folder / "rtl").mkdir()
+    shutil.copy(CORRECTION, folder / "rtl")
+    patched = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout
+    copy = folder / "rtl" / "clockpipe_correction.sv"
+    assert copy.read_text() != CORRECTION.read_text()
+    return copy
+
+
 def test_reset_test_catches_a_register_out_of_reset(tmp_path):
-    vvp = build(tmp_path, "logic_reset", [NO_RESET, ROOT / "tb" / "logic_reset.sv"])
+    vvp = build(tmp_path, "logic_reset", [patched_correction(tmp_path, NO_RESET), ROOT / "tb" / "logic_reset.sv"])
     result = run(vvp)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "unknown_outputs") > 0
@@ -272,12 +283,7 @@ def test_logic_bench_passes_on_the_product(built):
 
 
 def test_logic_bench_fails_on_the_planted_fault(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    shutil.copy(CORRECTION, tmp_path / "rtl")
-    patched = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout
-    assert (tmp_path / "rtl" / "clockpipe_correction.sv").read_text() != CORRECTION.read_text()
-    vvp = build(tmp_path, "logic_bench", [PACKAGE, MODEL, tmp_path / "rtl" / "clockpipe_correction.sv",
+    vvp = build(tmp_path, "logic_bench", [PACKAGE, MODEL, patched_correction(tmp_path, FAULT),
                                           ROOT / "tb" / "logic_bench.sv"])
     result = run(vvp, "+seed=1")
     assert result.returncode == 0, result.stderr
