@@ -1,10 +1,11 @@
 * ----------------------------------------------------------------------------
 * cmfb_full.spice  stage-1 switched-capacitor common-mode feedback
 * ----------------------------------------------------------------------------
-* The sense capacitors are preset to VCM - VCMB while S holds the OTA outputs
-* at VCM, so every amplify phase starts from CMC = VCMB and no charge is
-* carried from one cycle to the next. A and AB are not needed by the preset
-* and are left unconnected.
+* The sense capacitors are preset to VCM - VCMB in S, while the MDAC's output
+* reset holds the OTA outputs at VCM (it is closed whenever A is low), so
+* every amplify phase starts from CMC = VCMB and no charge is carried from
+* one cycle to the next. A and AB are not needed by the preset and are left
+* unconnected.
 
 .subckt cmfb_full VDD VSS OUTP OUTN CMC VCM VCMB S SB A AB
 

@@ -76,8 +76,10 @@ XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps
 XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends mdac_full_tg_top
 
-* Holds the outputs against the whole fold current of an OTA left open-loop
-* in the gap, about 40 uA, within 0.1 V. The 2/4 gate let them swing 0.4 V.
+* Holds the outputs in the gap between S and A, where the summing nodes
+* float: at tt it carries up to 166 uA there and keeps the outputs within
+* 0.1 V differential and 23 mV common mode of VCM (residue deck, schematic).
+* The 2/4 gate let them swing 0.4 V.
 .subckt mdac_full_tg_reset A B G GB VDD VSS
 XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58

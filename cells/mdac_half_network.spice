@@ -67,8 +67,9 @@ XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=
 XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends mdac_half_tg_top
 
-* only has to pull the outputs to VCM within a phase
-* half of the stage-1 reset, for half the fold current
+* half of the stage-1 reset; at tt it carries up to 128 uA in the gap between
+* S and A and keeps the outputs within 0.1 V differential and 45 mV common
+* mode of VCM (residue deck, schematic)
 .subckt mdac_half_tg_reset A B G GB VDD VSS
 XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58

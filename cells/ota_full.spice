@@ -18,7 +18,7 @@ XM0  TAIL   VBN    VSS    VSS sky130_fd_pr__nfet_01v8     w=6.5  l=1   m=16 mult
 * top sources and PMOS cascodes
 XM3  FOLDP  VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1   m=16 mult=16 ad=4.64   as=4.64   pd=32.58 ps=32.58  ; 16 PMOS units, gm/ID 12, 0.63 uA/um at L=1 (tt), wide for VSD 0.25 V
 XM4  FOLDN  VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1   m=16 mult=16 ad=4.64   as=4.64   pd=32.58 ps=32.58  ; as XM3
-XM5  OUTP   PGATEP FOLDP  VDD sky130_fd_pr__pfet_01v8     w=4    l=0.25 m=8  mult=8  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; short, so its gate adds only about 30 fF to the booster output
+XM5  OUTP   PGATEP FOLDP  VDD sky130_fd_pr__pfet_01v8     w=4    l=0.25 m=8  mult=8  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; short, so its gate adds only 42 fF to the booster output (Cgg at tt)
 XM6  OUTN   PGATEN FOLDN  VDD sky130_fd_pr__pfet_01v8     w=4    l=0.25 m=8  mult=8  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XM5
 
 * NMOS cascodes and bottom sinks

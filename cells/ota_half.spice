@@ -1,7 +1,9 @@
 * ----------------------------------------------------------------------------
 * ota_half.spice  gain-boosted folded-cascode OTA for stages 2 to 6
 * ----------------------------------------------------------------------------
-* The stage-1 OTA at 12 units in place of 16, with the same boosters. Stage 2
+* The stage-1 OTA at 12 units in place of 16, with boosters at half the
+* stage-1 current (one PMOS unit for each PMOS booster, half a unit for each
+* NMOS booster), since the drawn stage 1 doubled its own. Stage 2
 * drives a stage of its own size with half the feedback capacitance of stage
 * 1, so it keeps 0.75 of the stage-1 current for the same settling. At IBIAS =
 * 10 uA the tail carries 120 uA, each cascode branch 60 uA and each top source
@@ -20,7 +22,7 @@ XM0  TAIL   VBN    VSS    VSS sky130_fd_pr__nfet_01v8     w=6.5  l=1   m=12 mult
 * top sources and PMOS cascodes
 XM3  FOLDP  VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1   m=12 mult=12 ad=4.64   as=4.64   pd=32.58 ps=32.58  ; 12 PMOS units, gm/ID 12, 0.63 uA/um at L=1 (tt), wide for VSD 0.25 V
 XM4  FOLDN  VBP    VDD    VDD sky130_fd_pr__pfet_01v8     w=16   l=1   m=12 mult=12 ad=4.64   as=4.64   pd=32.58 ps=32.58  ; as XM3
-XM5  OUTP   PGATEP FOLDP  VDD sky130_fd_pr__pfet_01v8     w=4    l=0.25 m=6  mult=6  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; short, so its gate adds only about 30 fF to the booster output
+XM5  OUTP   PGATEP FOLDP  VDD sky130_fd_pr__pfet_01v8     w=4    l=0.25 m=6  mult=6  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; short, so its gate adds only 32 fF to the booster output (Cgg at tt)
 XM6  OUTN   PGATEN FOLDN  VDD sky130_fd_pr__pfet_01v8     w=4    l=0.25 m=6  mult=6  ad=1.16   as=1.16   pd=8.58  ps=8.58   ; as XM5
 
 * NMOS cascodes and bottom sinks
