@@ -12,8 +12,29 @@ import argparse
 import re
 import sys
 
-from .trip_points import COLUMNS, describe, estimate, measure
+from .trip_points import columns, describe, estimate, measure
 from .waveform import MeasureError, read_table, run_folder
+
+# The mismatch deck drives each block from its own 50 Ohm source, so its
+# samples give the spread of the trip points on a stiff input, not their
+# place behind an OTA.
+# block: (input pair, strobe early phase, read-out early phase)
+BLOCKS = {
+    "stage 1":    (("v(in1p)", "v(in1n)"), "v(p1e)", "v(p2e)"),
+    "half stage": (("v(in2p)", "v(in2n)"), "v(p2e)", "v(p1e)"),
+    "flash":      (("v(in3p)", "v(in3n)"), "v(p1e)", "v(p2e)"),
+}
+
+# comparator: (block, output, ideal threshold in V differential)
+COMPARATORS = {
+    "stage 1 H":    ("stage 1",    "v(h1)", +0.2),
+    "stage 1 L":    ("stage 1",    "v(l1)", -0.2),
+    "half stage H": ("half stage", "v(h2)", +0.2),
+    "half stage L": ("half stage", "v(l2)", -0.2),
+    "flash F1":     ("flash",      "v(f1)", -0.4),
+    "flash F2":     ("flash",      "v(f2)",  0.0),
+    "flash F3":     ("flash",      "v(f3)", +0.4),
+}
 
 
 def figure_name(comparator):
@@ -48,7 +69,8 @@ def main(arguments=None):
     parser.add_argument("--tests", type=int, required=True, help="decisions each block must give after the lead-in")
     options = parser.parse_args(arguments)
     try:
-        trips = measure(read_table(run_folder() / options.table, COLUMNS), options.skip, options.tests)
+        table = read_table(run_folder() / options.table, columns(BLOCKS, COMPARATORS))
+        trips = measure(table, options.skip, options.tests, BLOCKS, COMPARATORS)
         for name, (trip, ideal) in trips.items():
             print(describe(name, trip, ideal))
         errors = signed_errors(trips)

@@ -149,6 +149,7 @@ def block_parameters(corner_temp):
     runs = run_all({
         "aperture": {"body": (decks / "aperture.sp").read_text()},
         "trip_points": {"body": (decks / "trip_points.sp").read_text()},
+        "trip_points_half": {"body": (decks / "trip_points_half.sp").read_text()},
         "residue": {"body": residue_deck(PARAMETER_INPUTS)},
         "ota_loop": {"body": (decks / "ota_loop.sp").read_text()},
         "half_loop": {"body": (decks / "half_loop.sp").read_text()},
@@ -179,10 +180,7 @@ def block_parameters(corner_temp):
     lines.append(f"poly resistor noise on 1 pF {poly * 1e6:.2f} uV against sqrt(kT/C) {expected * 1e6:.2f} uV")
 
     # in-place trip points and aperture, through the benches' own measurements
-    folder, _ = runs["trip_points"]
-    table = read_table(folder / "trip_points.txt", trip_points.COLUMNS)
-    check_supply(table, "trip_points")
-    trips = trip_points.measure(table, 3, 24)
+    trips = trip_points.measure_runs({deck: runs[deck][0] for deck in trip_points.DECKS}, 3, 24, check_supply)
     trip_worst = trip_points.trip_error_mv(trips)
     for name, (trip, ideal) in trips.items():
         lines.append(trip_points.describe(name, trip, ideal))
@@ -209,6 +207,17 @@ def block_parameters(corner_temp):
 
 
 # ------------------------------------------------------------------ parameter files
+def trip_position(stage):
+    """The trip-point bench's position whose errors stand for a stage's comparators:
+    stage 1 on the input, stage 2 behind stage 1, and stages 3 to 6 behind a
+    half stage."""
+    if stage in (1, 2):
+        return f"stage {stage}"
+    if 3 <= stage <= 6:
+        return "half stage"
+    raise MeasureError(f"the pipeline has no stage {stage}")
+
+
 def parameter_text(stages, flash, noise, skew, vref=VREF):
     """The model's parameter file: stages holds six (ratio, gain in V/V, settle,
     offset, threshold_high, threshold_low), flash the low, mid and high errors."""
@@ -236,9 +245,10 @@ def parameters(measured, offsets=None, ratios=None, noise=True, vref=VREF):
         settle = settle_error(gain_factor, ratio, gain_db)
         if ratios:
             ratio = ratios[stage - 1]
+        position = trip_position(stage)
         stages.append((ratio, 10 ** (gain_db / 20), settle, offset,
-                       measured["errors"][f"{block} H"] + offsets.get((stage, "H"), 0),
-                       measured["errors"][f"{block} L"] + offsets.get((stage, "L"), 0)))
+                       measured["errors"][f"{position} H"] + offsets.get((stage, "H"), 0),
+                       measured["errors"][f"{position} L"] + offsets.get((stage, "L"), 0)))
     flash = [measured["errors"][name] + offsets.get((7, key), 0)
              for key, name in (("low", "flash F1"), ("mid", "flash F2"), ("high", "flash F3"))]
     return parameter_text(stages, flash, measured["noise"] if noise else 0, measured["skew"], vref)
@@ -248,9 +258,9 @@ def three_sigma_offsets(measured, sigma):
     """Every comparator moved by 3 sigma further in the direction of its own in-place error."""
     offsets = {}
     for stage in range(1, 7):
-        block = "stage 1" if stage == 1 else "half stage"
         for side in ("H", "L"):
-            offsets[(stage, side)] = math.copysign(3 * sigma, measured["errors"][f"{block} {side}"])
+            error = measured["errors"][f"{trip_position(stage)} {side}"]
+            offsets[(stage, side)] = math.copysign(3 * sigma, error)
     for key, name in (("low", "flash F1"), ("mid", "flash F2"), ("high", "flash F3")):
         offsets[(7, key)] = math.copysign(3 * sigma, measured["errors"][name])
     return offsets

@@ -14,34 +14,49 @@ from collections import namedtuple
 
 import numpy as np
 
+from .residue import sampled_instants
 from .waveform import MeasureError, crossings, logic_level, read_table, run_folder, sample
 
 # ------------------------------------------------------------------ circuit
-# block: (input pair, strobe early phase, read-out early phase)
-BLOCKS = {
-    "stage 1":    (("v(in1p)", "v(in1n)"), "v(p1e)", "v(p2e)"),
-    "half stage": (("v(in2p)", "v(in2n)"), "v(p2e)", "v(p1e)"),
-    "flash":      (("v(in3p)", "v(in3n)"), "v(p1e)", "v(p2e)"),
+# Each comparator is driven as in the converter: stage 1 from the input
+# through the bench's source impedance, stage 2 from stage 1's OTA, a half
+# stage from a half stage (stages 3 to 6), and the flash from stage 6 with
+# its dummy sampling network. Two decks share the positions.
+# deck: {block: (input pair, strobe early phase, read-out early phase)}
+DECKS = {
+    "trip_points": {
+        "stage 1":    (("v(in1p)", "v(in1n)"), "v(p1e)", "v(p2e)"),
+        "stage 2":    (("v(o1p)", "v(o1n)"), "v(p2e)", "v(p1e)"),
+    },
+    "trip_points_half": {
+        "half stage": (("v(o2p)", "v(o2n)"), "v(p1e)", "v(p2e)"),
+        "flash":      (("v(o6p)", "v(o6n)"), "v(p1e)", "v(p2e)"),
+    },
 }
 
 # comparator: (block, output, ideal threshold in V differential)
 COMPARATORS = {
     "stage 1 H":    ("stage 1",    "v(h1)", +0.2),
     "stage 1 L":    ("stage 1",    "v(l1)", -0.2),
-    "half stage H": ("half stage", "v(h2)", +0.2),
-    "half stage L": ("half stage", "v(l2)", -0.2),
+    "stage 2 H":    ("stage 2",    "v(h2)", +0.2),
+    "stage 2 L":    ("stage 2",    "v(l2)", -0.2),
+    "half stage H": ("half stage", "v(h3)", +0.2),
+    "half stage L": ("half stage", "v(l3)", -0.2),
     "flash F1":     ("flash",      "v(f1)", -0.4),
     "flash F2":     ("flash",      "v(f2)",  0.0),
     "flash F3":     ("flash",      "v(f3)", +0.4),
 }
 
-COLUMNS = ("time", "v(vdd)", "v(p1e)", "v(p2e)") + tuple(
-    column for inputs, _, _ in BLOCKS.values() for column in inputs) + tuple(
-    output for _, output, _ in COMPARATORS.values())
 
-# The input is read this long before the strobe's mid-swing, because the
-# comparator's own kickback already shows on the input at mid-swing.
-LEAD = 1e-9
+def columns(blocks, comparators=None):
+    """The table columns that measure() reads for these blocks."""
+    comparators = COMPARATORS if comparators is None else comparators
+    names = ["time", "v(vdd)"]
+    for inputs, strobe, readout in blocks.values():
+        names += [*inputs, strobe, readout]
+    names += [output for block, output, _ in comparators.values() if block in blocks]
+    return tuple(dict.fromkeys(names))
+
 
 Trip = namedtuple("Trip", "below above")
 
@@ -50,8 +65,10 @@ Trip = namedtuple("Trip", "below above")
 def strobes(table, inputs, strobe, readout, outputs, skip, level):
     """Input level before each judged strobe, and each output's decision after it.
 
-    A decision is read at the next fall of the read-out phase, while the
-    latch holds it. Strobes without a later read-out are dropped.
+    The input is read where the residue bench reads a sampled level, before
+    the strobe's fall has begun to kick it. A decision is read at the next
+    fall of the read-out phase, while the latch holds it. Strobes without a
+    later read-out are dropped.
     """
     time = table["time"]
     vin = table[inputs[0]] - table[inputs[1]]
@@ -61,11 +78,12 @@ def strobes(table, inputs, strobe, readout, outputs, skip, level):
         raise MeasureError(f"{len(edges)} strobes on {strobe}, fewer than the {skip} of the lead-in")
 
     levels, decided = [], {output: [] for output in outputs}
-    for edge in edges[skip:]:
+    judged = edges[skip:]
+    for edge, instant in zip(judged, sampled_instants(time, table[strobe], judged, level)):
         later = reads[reads > edge]
-        if not later.size or edge - LEAD < time[0]:
+        if not later.size:
             continue
-        levels.append(sample(time, vin, edge - LEAD)[0])
+        levels.append(sample(time, vin, instant)[0])
         for output in outputs:
             decided[output].append(bool(sample(time, table[output], later[0])[0] > level))
     return np.array(levels), {output: np.array(value) for output, value in decided.items()}
@@ -113,28 +131,41 @@ def trip_error_mv(trips):
 
 
 # ------------------------------------------------------------------ main
-def measure(table, skip, tests):
+def measure(table, skip, tests, blocks, comparators=None):
+    """Trip point and ideal threshold of every comparator of these blocks in one table."""
+    comparators = COMPARATORS if comparators is None else comparators
     level = logic_level(table)
     trips = {}
-    for block, (inputs, strobe, readout) in BLOCKS.items():
-        names = [name for name, entry in COMPARATORS.items() if entry[0] == block]
-        outputs = [COMPARATORS[name][1] for name in names]
+    for block, (inputs, strobe, readout) in blocks.items():
+        names = [name for name, entry in comparators.items() if entry[0] == block]
+        outputs = [comparators[name][1] for name in names]
         levels, decided = strobes(table, inputs, strobe, readout, outputs, skip, level)
         if len(levels) < tests:
             raise MeasureError(f"{block}: {len(levels)} decisions after the lead-in, {tests} expected")
         for name, output in zip(names, outputs):
-            trips[name] = (trip_point(levels, decided[output]), COMPARATORS[name][2])
+            trips[name] = (trip_point(levels, decided[output]), comparators[name][2])
+    return trips
+
+
+def measure_runs(folders, skip, tests, check=None):
+    """Every comparator position from the tables of both decks; folders maps
+    a deck to its run folder, and check(table, deck) may refuse a table."""
+    trips = {}
+    for deck, blocks in DECKS.items():
+        table = read_table(folders[deck] / f"{deck}.txt", columns(blocks))
+        if check:
+            check(table, deck)
+        trips.update(measure(table, skip, tests, blocks))
     return trips
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", default="trip_points.txt")
     parser.add_argument("--skip", type=int, required=True, help="lead-in strobes of each block not judged")
     parser.add_argument("--tests", type=int, required=True, help="decisions each block must give after the lead-in")
     options = parser.parse_args(arguments)
     try:
-        trips = measure(read_table(run_folder() / options.table, COLUMNS), options.skip, options.tests)
+        trips = measure_runs({deck: run_folder() for deck in DECKS}, options.skip, options.tests)
         worst = trip_error_mv(trips)
     except MeasureError as error:
         sys.exit(f"trip_points: {error}")

@@ -5,11 +5,14 @@ import numpy as np
 import pytest
 
 from measure import mismatch_trips
-from measure.mismatch_trips import figure_name, signed_errors, worst
+from measure.mismatch_trips import BLOCKS, COMPARATORS, figure_name, signed_errors, worst
 from measure.trip_points import Trip
 from measure.waveform import MeasureError
 from printed import printed_figures
-from test_trip_points import NOMINAL, known_run
+from test_trip_points import known_run
+
+
+NOMINAL = {name: ideal for name, (_, _, ideal) in COMPARATORS.items()}
 
 
 def run_main(table, monkeypatch, capsys, tmp_path):
@@ -37,7 +40,8 @@ def test_known_sample_end_to_end(monkeypatch, capsys, tmp_path):
     trips = dict(NOMINAL)
     trips["stage 1 L"] += 1e-3
     trips["flash F1"] -= 3e-3
-    printed = run_main(known_run(trips, cycles=18), monkeypatch, capsys, tmp_path)
+    printed = run_main(known_run(trips, cycles=18, blocks=BLOCKS, comparators=COMPARATORS),
+                       monkeypatch, capsys, tmp_path)
     assert printed["trip_stage_1_l_mv"] == pytest.approx(1.0, abs=1e-6)
     assert printed["trip_flash_f1_mv"] == pytest.approx(-3.0, abs=1e-6)
     assert printed["trip_worst_mv"] == pytest.approx(3.0, abs=1e-6)
@@ -62,7 +66,7 @@ def test_trip_outside_the_window_fails_the_sample(monkeypatch, capsys, tmp_path)
     trips = dict(NOMINAL)
     trips["half stage H"] += 0.05
     with pytest.raises(SystemExit):
-        run_main(known_run(trips, cycles=18), monkeypatch, capsys, tmp_path)
+        run_main(known_run(trips, cycles=18, blocks=BLOCKS, comparators=COMPARATORS), monkeypatch, capsys, tmp_path)
 
 
 def test_missing_table_fails(monkeypatch, tmp_path):

@@ -70,11 +70,12 @@ def test_residue_deck_replaces_both_inputs_and_the_stop_time():
 
 # ------------------------------------------------------------------ thresholds and skew
 def measured(errors=None):
-    names = ("stage 1 H", "stage 1 L", "half stage H", "half stage L", "flash F1", "flash F2", "flash F3")
+    names = ("stage 1 H", "stage 1 L", "stage 2 H", "stage 2 L", "half stage H", "half stage L",
+             "flash F1", "flash F2", "flash F3")
     return {
         "fits": {"stage 1": (1.002, 0.999, 1e-3), "half stage": (0.997, 0.998, -2e-3)},
         "gains": {"stage 1": 90.0, "half stage": 80.0},
-        "errors": errors or dict(zip(names, (0.004, -0.006, -0.002, 0.003, 0.001, -0.001, 0.002))),
+        "errors": errors or dict(zip(names, (0.004, -0.006, 0.005, -0.001, -0.002, 0.003, 0.001, -0.001, 0.002))),
         "skew": -0.4e-9, "noise": 2.5e-4,
     }
 
@@ -83,7 +84,8 @@ def test_three_sigma_widens_each_error_on_its_own_side():
     offsets = model.three_sigma_offsets(measured(), 0.005)
     assert offsets[(1, "H")] == pytest.approx(0.015)
     assert offsets[(1, "L")] == pytest.approx(-0.015)
-    assert offsets[(2, "H")] == pytest.approx(-0.015)
+    assert offsets[(2, "H")] == pytest.approx(0.015)
+    assert offsets[(3, "H")] == pytest.approx(-0.015)
     assert offsets[(6, "L")] == pytest.approx(0.015)
     assert offsets[(7, "mid")] == pytest.approx(-0.015)
 
@@ -96,10 +98,20 @@ def test_parameter_text_holds_every_key_once():
     assert float(values["stage1.ratio"]) == pytest.approx(1.002)
     assert float(values["stage4.ratio"]) == pytest.approx(0.997)
     assert float(values["stage1.threshold_high"]) == pytest.approx(0.019)
+    assert float(values["stage2.threshold_high"]) == pytest.approx(0.020)
+    assert float(values["stage2.threshold_low"]) == pytest.approx(-0.016)
     assert float(values["stage3.threshold_low"]) == pytest.approx(0.018)
+    assert float(values["stage6.threshold_high"]) == pytest.approx(-0.017)
     assert float(values["stage1.gain"]) == pytest.approx(10 ** 4.5, rel=1e-5)
     assert float(values["aperture_skew"]) == pytest.approx(-0.4e-9)
     assert float(model.parameters(measured(), noise=False).split("\n")[1].split()[1]) == 0
+
+
+def test_trip_positions_of_the_stages():
+    assert [model.trip_position(stage) for stage in range(1, 7)] == [
+        "stage 1", "stage 2", "half stage", "half stage", "half stage", "half stage"]
+    with pytest.raises(MeasureError):
+        model.trip_position(7)
 
 
 class Instant:
