@@ -19,16 +19,18 @@ clock_timing: non-overlap gaps, early-phase lead, skew and power of clock_genera
 XDUT vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkd clock_generator
 
 * switch and comparator loads as kit MIM capacitors: 1.5 pF on each main
-* phase, 0.6 pF on each early phase and 1.2 pF on its complement, which also
-* carries the PMOS of the summing-node switches and nine comparator strobes
+* phase, 0.6 pF on each early phase and 1.35 pF on its complement, which
+* also carries the PMOS of the summing-node switches and nine comparator
+* strobes. A strobe draws 52 fC a rising edge with its kick-cancelling
+* devices against 23 fC without, 0.15 pF more over nine comparators.
 XC1  p1   0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XC2  p1b  0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XC3  p2   0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XC4  p2b  0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XC5  p1e  0 sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-XC6  p1eb 0 sky130_fd_pr__cap_mim_m3_1 w=24.4  l=24.4
+XC6  p1eb 0 sky130_fd_pr__cap_mim_m3_1 w=26.0  l=26.0
 XC7  p2e  0 sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-XC8  p2eb 0 sky130_fd_pr__cap_mim_m3_1 w=24.4  l=24.4
+XC8  p2eb 0 sky130_fd_pr__cap_mim_m3_1 w=26.0  l=26.0
 XC9  clkd 0 sky130_fd_pr__cap_mim_m3_1 w=4.85  l=4.85
 
 .tran 5p {5.5*per}

@@ -13,6 +13,18 @@ XM2  XB   INN  TAIL VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12
 XM3  XA   REFN TAIL VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58      ; equal to the signal pair, so the trip point is REFP - REFN by symmetry
 XM4  XB   REFP TAIL VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58      ; as XM3
 
+* kick cancellation
+* At the strobe the tail falls from about 0.5 V to ground and each input
+* device draws its channel charge from its gate. The threshold pairs sit on
+* 10 pF ladder taps, but the signal pair sits on an OTA output far slower
+* than the decision, whose common mode fell 44 mV and whose difference
+* shrank 10 % (flash behind stage 6, ss_cold), so F3 tripped 129 mV high.
+* Each signal gate also carries a device with its source and drain on the
+* strobe, which gives up a channel charge of the same overdrive as the
+* strobe rises and pushes the gate back up.
+XM29 CLK  INP  CLK  VSS  sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.10 as=1.10 pd=8.18 ps=8.18     ; 0.63 of XM1's area, about the charge of a saturated input device early in evaluation; centres the in-place errors over the corners (flash within -14 to +12 mV)
+XM30 CLK  INN  CLK  VSS  sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.10 as=1.10 pd=8.18 ps=8.18     ; as XM29; none on the threshold inputs, where they kick the taps ahead of the pairs and widened stage 1's thresholds by 3.8 mV
+
 * regenerative latch
 XM5  OA   OB   XA   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; minimum L for regeneration speed, fT 21 GHz at gm/ID 16 (tt)
 XM6  OB   OA   XB   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; as XM5
