@@ -26,6 +26,7 @@ import sys
 
 import numpy as np
 
+from .residue import sampled_instants
 from .waveform import MeasureError, crossings, logic_level, read_table, run_folder, sample
 
 LSB = 1.6 / 256
@@ -177,6 +178,15 @@ def columns():
     return names
 
 
+def held_inputs(table, instants, level):
+    """The differential input of each sample, read where the residue bench
+    reads it, before the fall of P1E has begun: from the fall on the strobed
+    comparators kick the input node, while the MDAC holds what it saw before."""
+    time = table["time"]
+    reads = sampled_instants(time, table["v(xadc.p1e)"], instants, level)
+    return sample(time, table["v(inp)"] - table["v(inn)"], reads)
+
+
 def measure(table, skip, inputs, vcm):
     level = logic_level(table)
     time = table["time"]
@@ -187,7 +197,7 @@ def measure(table, skip, inputs, vcm):
         raise MeasureError(f"{len(samples)} sampling edges, {skip + inputs} needed")
     instants = samples[skip:skip + inputs]
 
-    vin = sample(time, table["v(inp)"] - table["v(inn)"], instants)
+    vin = held_inputs(table, instants, level)
     codes = words(time, [table[f"v(d{bit})"] for bit in range(8)], rises, falls, instants, level)
     errors = [abs(code - ideal_code(value)) for code, value in zip(codes, vin)]
     for index, (value, code, error) in enumerate(zip(vin, codes, errors), start=1):

@@ -4,9 +4,10 @@
 import numpy as np
 import pytest
 
+from measure import convert
 from measure.convert import (LATENCY, LSB, STAGES, average_power, decision_instants, decision_times, decision_windows,
                              decisions, ideal_code, missing_decisions, words)
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, crossings
 
 PERIOD = 100e-9
 
@@ -201,3 +202,28 @@ def test_decision_times_without_any_change_fail():
         table[f"v(l{stage})"] = np.zeros_like(time)
     with pytest.raises(MeasureError):
         decision_times(time, table, rises, falls, instants, 0.9)
+
+
+def kicked_input_run(kick):
+    """P1E falls at 50 ns of each cycle; the input holds 0.3 V and jumps by
+    kick from the start of each fall, as a strobed comparator kicks it."""
+    time = np.arange(0, 300e-9, 0.01e-9)
+    phase = time % 100e-9
+    p1e = np.where((phase >= 4e-9) & (phase < 49.95e-9), 1.8, 0.0)
+    vin = np.where((phase >= 49.9e-9) & (phase < 52e-9), 0.3 + kick, 0.3)
+    return {"time": time, "v(vdd)": np.full(time.size, 1.8), "v(xadc.p1e)": p1e,
+            "v(inp)": 0.85 + vin / 2, "v(inn)": 0.85 - vin / 2}
+
+
+@pytest.mark.parametrize("kick", [0.005, -0.005])
+def test_input_is_read_before_the_kick(kick):
+    table = kicked_input_run(kick)
+    instants = crossings(table["time"], table["v(xadc.p1e)"], 0.9, "fall")
+    held = convert.held_inputs(table, instants, 0.9)
+    assert held == pytest.approx(np.full(len(instants), 0.3), abs=1e-9)
+
+
+def test_input_read_with_the_strobe_already_low_fails():
+    table = kicked_input_run(0.0)
+    with pytest.raises(MeasureError):
+        convert.held_inputs(table, np.array([55e-9]), 0.9)
