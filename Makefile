@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all tables test check signoff convert crossings mismatch mismatch_split model_long plots clean
+.PHONY: all tables test check signoff convert crossings mismatch mismatch_split model_long plots kick clean
 all: tables rtl
 
 include mk/rtl.mk mk/flow.mk
@@ -103,3 +103,8 @@ mismatch_split:
 	    signoff sim long/mismatch_split.toml mismatch_split --corner tt --samples 30 -j 3 -D part=$$part \
 	        --out build/signoff/mismatch_split-$$part || exit 1; \
 	done
+
+# the flash comparator's kick into stage 6 through one strobe, at ss_cold,
+# outside CI
+kick:
+	signoff sim long/kick.toml kick --corner ss_cold

@@ -188,6 +188,106 @@ on the held state, so the trip point moved by 7 mV with the previous
 decision (comparator_offset, tt). Two inverters now sit between each output
 node and the latch, and the load is the same in either state.
 
+2.2 Kick into the stage outputs
+-------------------------------
+
+Between strobes a StrongARM's tail rests near its highest input less a
+threshold, about 0.5 V, and at the strobe it falls to ground, so each
+input device takes its channel charge from the node on its gate. The
+threshold pairs sit on ladder taps held by 10 pF. The signal pair sits on
+an OTA output whose loop (85 to 120 MHz) is far slower than the decision,
+which is made 0.1 to 0.3 ns after the strobe, so only the signal moved. The
+most inverted device is on the highest input and pulls its gate down
+most, so the kick both lowered the common mode of the driving outputs and
+shrank their difference, and the signal and threshold pairs compared
+differences taken at different common modes. The first trip-point bench
+drove the half stage and the flash from 50 Ohm sources and read 8 to
+11 mV.
+
+The trip-point decks now drive each comparator as the converter does
+(benches/trip_points.sp for stage 1 on the input and stage 2 behind stage
+1, benches/trip_points_half.sp for stage 3 behind stage 2, which stands for
+stages 3 to 6, and for the flash behind stage 6 with its dummy network),
+and the model bench runs both at every corner. With the comparator of
+commit 710fbd4 they read the errors in the first rows of the table below
+(the two decks run as the model bench runs them, stage 1 extracted,
+2026-12-24). The flash, which has no redundancy, lost 0.3 LSB of DNL at
+each of its outer thresholds.
+
+The kick deck (benches/kick.sp, ``signoff sim long/kick.toml kick``) holds
+stage 6 at +0.6 V, so it decides D = +1 and puts +0.4 V, F3's threshold, on
+the flash. The table gives the stage-6 output and F3's inner nodes at
+ss_cold, after the fifth strobe's midpoint, before and after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - after the strobe
+     - 0 ps
+     - 50 ps
+     - 100 ps
+     - 150 ps
+     - 200 ps
+   * - output common mode, before (V)
+     - 0.846
+     - 0.844
+     - 0.805
+     - 0.806
+     - 0.806
+   * - output difference, before (V)
+     - 0.405
+     - 0.404
+     - 0.362
+     - 0.365
+     - 0.367
+   * - tail, XA, XB of F3, before (V)
+     - 0.48, 1.70, 1.70
+     - 0.50, 1.74, 1.74
+     - 0.06, 1.78, 1.71
+     - 0.04, 1.26, 0.96
+     - 0.04, 0.73, 0.51
+   * - output common mode, after (V)
+     - 0.855
+     - 0.890
+     - 0.866
+     - 0.852
+     - 0.849
+   * - output difference, after (V)
+     - 0.407
+     - 0.443
+     - 0.398
+     - 0.385
+     - 0.385
+   * - tail, XA, XB of F3, after (V)
+     - 0.48, 1.70, 1.70
+     - 0.51, 1.73, 1.72
+     - 0.22, 1.82, 1.83
+     - 0.05, 1.35, 1.36
+     - 0.05, 0.69, 0.68
+
+Before, the outputs lost 44 mV of common mode and 10 % of their difference
+within 0.1 ns while the taps moved by 2 mV, and XB fell well ahead of XA:
+F3 read 0 at an input 1.6 mV above its threshold, and tripped 129 mV high.
+Each signal input of the comparator now also carries an NMOS of 3.8/0.5
+with its source and drain on the strobe. As the strobe rises it gives up a
+channel charge of the same gate overdrive as the input device's and
+pushes the gate back up. After the change XA and XB fall together at the
+same input, and the remaining swing of the output is the timing of the two
+charges: the cancelling device follows the strobe edge, while the input
+device's charge follows the tail, which at ss_cold reaches ground 0.1 ns
+later. The cold corner is therefore left slightly under-compensated, and
+the fast hot corner slightly over.
+
+Three sizes were run in the two decks at the four corners. Devices of 4/0.5
+on all four inputs left the flash within -10.9 to +13.7 mV, but widened the
+stage-1 thresholds from 0.3 to 3.8 mV, because those on the threshold
+inputs kick the taps up before the input devices pull them down, and the
+strobe drew 85 fC. On the signal inputs alone, 4/0.5 reached
+-20.2 mV at ff_hot. 3.8/0.5 on the signal inputs alone is the design. Its
+strobe draws 52 fC a rising edge against 23 fC before (a transient of one
+comparator at tt), so the clock bench's estimate of each strobe line grew
+from 1.2 to 1.35 pF.
+
 3 OTA
 =====
 
@@ -318,6 +418,24 @@ The convert bench took 11.9 minutes at ss_hot with the project's relative
 tolerance of 1e-4, over the 10 minute budget. A code is judged to 1 LSB
 (6.25 mV), so the deck sets the simulator's default of 1e-3, which cut the
 run to 5.2 minutes with every code within 0.05 LSB of ideal.
+
+5.5 Convert input read inside the kick
+--------------------------------------
+
+With the kick-cancelling devices on the comparators, the first sign-off run
+read a code error of 0.61 LSB at tt and 0.68 LSB at ss_cold in convert,
+against 0.03 and 0.11 LSB before, growing in proportion to the input with
+every code one below its ideal at positive inputs and one above at
+negative ones. The codes were right. convert read the input at the
+midpoint of P1E's fall, where the cancelling devices of the stage-1
+comparators already lift the higher input node more than the lower one
+through the 50 Ohm source, and the reading overstated the input by 0.47 %.
+The residue and tracking benches, which read the input 0.5 ns before the
+edge (section 8.2), showed no such gain: stage-1 residue error 0.07 to
+0.10 % and tracking error 0.10 to 0.12 LSB in the same run. convert now
+reads the input where residue does, and the same tables give every code at
+its ideal centre at all four corners. The earlier 0.03 LSB was the same
+reading error, from the input devices' own kick.
 
 6 Layout
 ========
@@ -877,9 +995,12 @@ the flush. A reset test that only looked after the flush could never see
 such a register. logic_reset therefore checks DOUT at every CLKD edge from
 each reset on, through the flush and beyond, and once right after each
 assertion and each release, with every input set back to X before each
-reset. On tests/cases/correction_no_reset.sv, which leaves the stage-6
-delay register out of the reset, it counts 16 unknown bits; on the product
-it counts none.
+reset. On a copy of the logic patched with
+tests/cases/correction_no_reset.patch, a deliberate test bug that leaves the
+stage-6 delay register out of the reset, it counts 128 unknown bits; on
+the product it counts none. The 16 bits given here before were not
+reproduced: the earlier whole copy of the logic also gives 128 with the
+present reset test (vvp, 2026-12-24).
 
 Capturing the even stages on the wrong edge was considered as the logic
 fault and not used. The model's even-stage bits change 1 ns before the CLKD
@@ -958,3 +1079,24 @@ corners side by side and met every row of the configuration.
 
 The sine histogram reads lower DNL than the CI ramp, which takes the worst
 of eight draws of the capacitor ratios.
+
+10.5 Linearity with the in-place thresholds
+-------------------------------------------
+
+With the trip points measured in place, the stage-1 comparators sit 1 to
+2 mV inside their ideal thresholds at every corner, where the stiff bench
+had put them 0.3 to 0.9 mV outside. The model moves each comparator 3
+sigma further along its own error, so stage 1's thresholds moved from
+about +-220 mV to about +-180 mV. With the ratio spreads then typed in
+(0.228 % and 0.286 %), one of the eight seeded ratio draws, a stage-1 ratio
+2.1 sigma high, put a code at +0.56 LSB of DNL, and the dnl row read 0.56
+to 0.59 LSB at the four corners (sign-off run of 2026-12-24). Those spreads
+came from the old ratio bench's reading instants and are four times the
+forced-decision bench's 0.0556 % and 0.0785 % (section 7.4). The model bench
+now takes the forced-decision spreads and the comparator sigma of the same
+sign-off run, 6.40 mV. The same eight draws, rescaled to those spreads in
+the parameter files of that run and rerun through the model in Icarus (a
+private script, not a bench of the project), read DNL 0.20 to 0.26 LSB and
+INL 0.18 to 0.23 LSB. The spreads are still typed in, and DNL and INL are still the
+worst of eight draws rather than the 3-sigma corners of spreads drawn in
+the same run (signoff/pending, model_spreads_same_run).
