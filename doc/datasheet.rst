@@ -135,15 +135,15 @@ counted from the CLKD fall half a cycle before the rise that they precede.
      - ss_hot
      - ff_hot
    * - odd stages and flash, after the CLKD fall (ns)
-     - 0.620
-     - 0.966
-     - 0.837
-     - 0.454
+     - 0.613
+     - 0.935
+     - 0.825
+     - 0.453
    * - even stages, after the CLKD fall before (ns)
-     - 50.141
-     - 50.281
-     - 50.220
-     - 50.084
+     - 50.190
+     - 50.331
+     - 50.283
+     - 50.126
    * - latency, sample to word (CLKD cycles)
      - 5
      - 5
@@ -154,7 +154,7 @@ counted from the CLKD fall half a cycle before the rise that they precede.
 --------------------------
 
 The table gives the converter at tt (1.8 V, 25 C, 10 MS/s) in the
-`.ci/run` on a clean clone of 2026-12-23 (commit b4a7ccb).
+`.ci/run` on a clean clone of 2026-12-24 (commit ca8afea).
 
 .. list-table::
    :header-rows: 1
@@ -165,11 +165,11 @@ The table gives the converter at tt (1.8 V, 25 C, 10 MS/s) in the
      - Source
    * - stage-1 residue error at 10 MS/s (% of full scale)
      - at most 0.3
-     - 0.083
+     - 0.089
      - x
    * - stage-1 residue error at 20 MS/s (% of full scale, stretch)
      - at most 0.3
-     - 0.074
+     - 0.091
      - x
    * - stage-1 OTA DC gain over +-0.4 V per side (dB)
      - at least 63
@@ -177,39 +177,39 @@ The table gives the converter at tt (1.8 V, 25 C, 10 MS/s) in the
      - x
    * - stage-1 loop phase margin (degrees)
      - at least 60
-     - 83.8
+     - 84.1
      - x
    * - largest code error over 16 DC inputs (LSB)
      - at most 1
-     - 0.030
+     - 0.000
      - x
    * - power from supply, references and bias (mW)
      - at most 5
-     - 4.11
+     - 4.12
      - x
    * - DNL (LSB)
      - within 0.5
-     - 0.315
+     - 0.200
      - m
    * - INL (LSB)
      - within 1
-     - 0.425
+     - 0.180
      - m
    * - SNDR at 4.978 MHz (dB)
      - at least 46
-     - 49.66
+     - 49.68
      - m
    * - SFDR at 4.978 MHz (dB, stretch)
      - at least 58
-     - 68.3
+     - 68.5
      - m
    * - sampled noise at the input, estimate from .noise (uV rms)
      -
-     - 385
+     - 376
      - m
    * - model against the extracted stage-1 residue, 33 inputs (mV)
      - at most 2
-     - 0.049
+     - 0.061
      - m, x
 
 5 Corners
@@ -218,7 +218,7 @@ The table gives the converter at tt (1.8 V, 25 C, 10 MS/s) in the
 Every row is judged at the four sign-off corners: tt (1.8 V, 25 C), ss_cold
 (ss, 1.7 V, -40 C, high R and C), ss_hot (ss, 1.7 V, 85 C, high R and C) and
 ff_hot (ff, 1.9 V, 85 C, low R and C). The table gives each figure of
-the `.ci/run` on a clean clone of 2026-12-23 (commit b4a7ccb). Residue
+the `.ci/run` on a clean clone of 2026-12-24 (commit ca8afea). Residue
 figures are read 0.5 ns before the next stage samples.
 
 .. list-table::
@@ -232,28 +232,28 @@ figures are read 0.5 ns before the next stage samples.
      - ff_hot
    * - stage-1 residue error, 10 MS/s (% FS), x
      - at most 0.3
-     - 0.083
-     - 0.068
-     - 0.068
-     - 0.088
+     - 0.089
+     - 0.069
+     - 0.075
+     - 0.101
    * - stage-1 residue error, 20 MS/s (% FS, stretch), x
      - at most 0.3
-     - 0.074
-     - 0.069
-     - 0.134
-     - 0.087
+     - 0.091
+     - 0.067
+     - 0.095
+     - 0.108
    * - stage-1 output move, mid-phase to 3 ns before the end (% FS), x
      - at most 0.02
-     - 0.0057
-     - 0.0061
      - 0.0058
+     - 0.0061
      - 0.0054
+     - 0.0055
    * - stage-2 output move, mid-phase to 3 ns before the end (% FS), s
      - at most 0.02
-     - 0.0034
-     - 0.0030
-     - 0.0038
-     - 0.0039
+     - 0.0036
+     - 0.0032
+     - 0.0031
+     - 0.0040
    * - OTA DC gain over +-0.4 V per side (dB), x
      - at least 63
      - 84.2
@@ -262,40 +262,40 @@ figures are read 0.5 ns before the next stage samples.
      - 83.0
    * - stage-1 loop phase margin (degrees), x
      - at least 60
-     - 83.8
-     - 84.4
-     - 84.8
-     - 83.3
+     - 84.1
+     - 84.6
+     - 85.0
+     - 83.7
    * - half-stage loop phase margin, stage and flash load (degrees), s
      - at least 60
-     - 85.2
+     - 85.6
      - 87.7
-     - 86.6
-     - 84.6
+     - 86.8
+     - 85.1
    * - common-mode loop phase margin, full and half (degrees), x and s
      - at least 45
-     - 97.5
-     - 99.2
-     - 98.0
-     - 97.0
+     - 97.4
+     - 99.0
+     - 97.8
+     - 96.9
    * - stage-1 booster crossover over closed-loop bandwidth, x
      - at least 1
-     - 1.51
-     - 1.53
-     - 1.42
-     - 1.46
+     - 1.59
+     - 1.62
+     - 1.47
+     - 1.54
    * - stage-1 booster phase margin (degrees), x
      - at least 45
-     - 51.2
-     - 49.4
+     - 51.1
+     - 49.3
      - 52.2
      - 52.5
    * - half-stage booster crossover over closed-loop bandwidth, s
      - at least 1
-     - 2.03
-     - 2.13
-     - 1.79
-     - 2.02
+     - 2.20
+     - 2.31
+     - 1.92
+     - 2.19
    * - half-stage booster phase margin (degrees), s
      - at least 45
      - 54.3
@@ -310,19 +310,19 @@ figures are read 0.5 ns before the next stage samples.
      - 2
    * - comparator offset sigma, 30 samples (mV), s
      - at most 20
-     - 6.48
+     - 6.40
      -
      -
      -
    * - largest code error, 16 inputs (LSB), x
      - at most 1
-     - 0.030
-     - 0.114
-     - 0.035
-     - 0.016
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
    * - power (mW), x
      - at most 5 at tt
-     - 4.11
+     - 4.12
      -
      -
      -
@@ -332,24 +332,30 @@ figures are read 0.5 ns before the next stage samples.
      - 0
      - 0
      - 0
-   * - in-place trip-point error (mV), x
+   * - in-place trip-point error, four positions (mV), x
      - at most 20
-     - 10.7
-     - 9.6
-     - 8.0
-     - 11.1
+     - 4.5
+     - 11.9
+     - 5.8
+     - 14.3
    * - comparator to MDAC aperture skew (ns), x
      - at most 0.5
-     - 0.417
-     - 0.708
-     - 0.636
-     - 0.355
+     - 0.465
+     - 0.807
+     - 0.674
+     - 0.399
    * - input switch resistance (Ohm), s
      - at most 300
      - 139.5
      - 270.4
      - 200.3
      - 109.6
+   * - stage-1 tracking error, 4.375 MHz full-scale sine (LSB at the input), x
+     - at most 0.25
+     - 0.104
+     - 0.118
+     - 0.104
+     - 0.107
    * - stage-to-stage switch resistance (Ohm), s
      - at most 1500
      - 645
@@ -368,62 +374,96 @@ figures are read 0.5 ns before the next stage samples.
      - 0.468
      - 0.563
      - 0.396
-   * - DNL, comparators at 3 sigma, earlier ratio spread (LSB), m
+   * - DNL, comparators at 3 sigma (LSB), m
      - within 0.5
-     - 0.315
-     - 0.353
-     - 0.366
-     - 0.317
+     - 0.200
+     - 0.240
+     - 0.264
+     - 0.226
    * - INL (LSB), m
      - within 1
-     - 0.425
-     - 0.417
-     - 0.425
-     - 0.429
+     - 0.180
+     - 0.234
+     - 0.179
+     - 0.228
    * - SNDR near Nyquist, sampled noise estimated from .noise (dB), m
      - at least 46
+     - 49.68
+     - 49.67
      - 49.66
-     - 49.69
-     - 49.65
-     - 49.62
+     - 49.57
    * - SFDR near Nyquist (dB, stretch), m
      - at least 58
-     - 68.3
-     - 68.7
-     - 68.6
+     - 68.5
+     - 69.2
+     - 68.8
      - 68.1
    * - SNDR without the noise estimate (dB), m
      -
      - 49.86
-     - 49.87
-     - 49.89
      - 49.85
+     - 49.89
+     - 49.82
    * - sampled noise at the input, estimate from .noise (uV rms), m
      -
-     - 385
      - 376
-     - 412
-     - 433
+     - 365
+     - 402
+     - 423
    * - largest threshold error that keeps every code (mV), m
      - 180 to 220
-     - 200
-     - 200
      - 195
-     - 200
+     - 195
+     - 195
+     - 190
    * - model against the extracted stage-1 residue, 33 inputs (mV), m and x
      - at most 2
-     - 0.049
+     - 0.061
      - 0.054
-     - 0.060
-     - 0.035
+     - 0.091
+     - 0.080
 
 The fast and cold crossing (ff, 1.9 V, -40 C, low R and C) is held by four
 rows at ff_hot with the temperature at -40 C: non-overlap gap 1.575 ns,
-early-phase lead 0.318 ns, stage-1 residue error 0.111 % and stage-2
-residue error 0.094 % (x). Read before the next stage samples, the extracted
+early-phase lead 0.318 ns, stage-1 residue error 0.116 % and stage-2
+residue error 0.095 % (x). Read before the next stage samples, the extracted
 stage-1 transfer is a straight line to about 0.03 mV rms at every corner, and
 the model, which holds one gain for the whole swing, meets it within
-0.06 mV.
+0.1 mV.
+
+The in-place trip-point row judges every comparator where the converter
+uses it. The table gives the largest error of each position over its
+comparators, from the model bench of the same run (x). Stage 3's errors
+stand for stages 3 to 6 in the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Position, largest error (mV)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - stage 1 on the input
+     - 1.5
+     - 0.9
+     - 1.5
+     - 2.0
+   * - stage 2 behind stage 1
+     - 4.5
+     - 3.2
+     - 5.0
+     - 8.1
+   * - stage 3 behind stage 2
+     - 2.1
+     - 7.6
+     - 2.7
+     - 6.2
+   * - flash behind stage 6
+     - 3.9
+     - 11.9
+     - 5.8
+     - 14.3
 
 6 Model
 =======
@@ -444,11 +484,13 @@ parameter (design notes 10.1): the residue at eight inputs (r, the
 closed-loop gain and Vos of stage 1 and the half stage), the two OTA loops
 (A and the amplify-phase noise), the sampling networks (sampled noise), the
 in-place trip points (eH, eL and the flash errors) and the aperture bench
-(t_a). The spreads come from the mismatch runs: comparator offset sigma
-6.48 mV and effective Cs/Cf sigma 0.228 % (stage 1) and 0.286 % (half
-stage). Those ratio spreads were read at the next stage's sampling edge,
-and the forced-decision bench of section 7 now reads 0.056 and 0.079 %, so
-the model's ratio draws are wider than the circuit's. For DNL and INL every comparator sits at its in-place error plus
+(t_a). The trip points come from four positions, each driven as in the
+converter: stage 1 on the input, stage 2 behind stage 1, stage 3 behind
+stage 2, whose errors stand for stages 3 to 6, and the flash behind stage 6.
+The spreads are typed in from the mismatch runs: comparator offset sigma
+6.40 mV (comparator_offset in CI) and effective Cs/Cf sigma 0.0556 % (stage
+1) and 0.0785 % (half stage) from the forced-decision bench of section 7,
+which runs outside CI. For DNL and INL every comparator sits at its in-place error plus
 3 sigma on the side of that error, and the ratios of the six stages are
 drawn eight times from their measured spreads with fixed seeds, the worst
 draw being reported. DNL and INL come from a slow ramp of 80 samples a
@@ -459,7 +501,9 @@ Longer records run outside CI as the make target model_long (run of
 2026-12-23, m): a 2^16-sample sine histogram with the comparators at 3
 sigma gives DNL of at most 0.201 LSB and INL of at most 0.201 LSB over the
 four corners, and a 2^14-point spectrum gives SNDR of at least 49.73 dB and
-SFDR of at least 67.5 dB (design notes 10.4).
+SFDR of at least 67.5 dB (design notes 10.4). That run came before the
+trip points were measured in place and before the model's spreads were
+corrected, and was not repeated.
 
 The model's threshold-error sweep moves both thresholds of stages 1 and 2
 by the same error and runs a ramp at 16 points a code. With the corner's
@@ -485,7 +529,7 @@ the make target mismatch, outside CI, because of their run time.
      - Run
    * - comparator offset sigma at +Vref/4 (mV)
      - at most 20
-     - 6.48
+     - 6.40
      - comparator_offset, 30 samples at tt, in CI
    * - stage-1 effective Cs/Cf sigma (%)
      - at most 0.13
@@ -512,9 +556,13 @@ The capacitor-ratio rows were set so that 3 sigma of the ratio error moves
 a stage-1 transition by at most 0.25 LSB. The ratio is taken from the
 difference of the residues at D = 0 and D = +-1 at one input, read before
 the next stage samples, and the capacitors alone give its spread (clockpipe
-design notes, section 7.4). The model still takes the earlier spreads of
-0.228 and 0.286 %, read at the next stage's sampling edge, which overstate
-the ratio error.
+design notes, section 7.4). The model takes these spreads as typed-in
+constants. The earlier 0.228 and 0.286 %, read at the next stage's
+sampling edge, overstated the ratio error four times.
+
+The worst in-place trip-point run under mismatch drives each comparator
+from a 50 Ohm source, as the first trip-point bench did, so it gives the
+spread of the thresholds but not their place behind an OTA (section 5).
 
 8 Crossings
 ===========
@@ -524,8 +572,10 @@ ranges allow (ff at 1.7 V and 85 C; ff at 1.9 V and -40 C; ss at 1.7 V and
 -40 C with low R and C; ff at 1.9 V and 85 C with high R and C; tt with high
 and with low R and C). doc/crossings_table.rst holds every figure. Every
 figure met its row except the aperture skew, 0.629 ns at ss, 1.7 V, -40 C
-with low R and C. The fast and cold crossing is held in CI by four rows at
-ff_hot with the temperature at -40 C.
+with low R and C. Those runs were made on commit ac546e4 (2026-12-23),
+before the settling repairs and the comparators' kick cancellation, and
+were not repeated. The fast and cold crossing is held in CI by four rows
+at ff_hot with the temperature at -40 C.
 
 9 Correction logic
 ==================
@@ -570,7 +620,7 @@ release, bounded at 20 ns.
 10 Rows not met
 ===============
 
-The rows below stand in signoff/pending with their best figures.
+The rows and parts below stand in signoff/pending with their best figures.
 
 .. list-table::
    :header-rows: 1
@@ -581,11 +631,18 @@ The rows below stand in signoff/pending with their best figures.
      - Attempts and reason
    * - aperture_skew (x)
      - at most 0.5 ns
-     - 0.713 ns at ss_cold, 0.649 ns at ss_hot, 0.629 ns at ss, 1.7 V, -40 C, low R and C
-     - four switch, driver and strobe attempts (design notes 1.2). The
-       MDAC's lead is the sampling network's lag behind the input, which a
-       strobe taken from P1E cannot match. The model takes the measured skew
-       and meets SNDR with it.
+     - 0.808 ns at ss_cold, 0.674 ns at ss_hot (model bench, section 5)
+     - four switch, driver and strobe attempts (design notes 1.2), of which
+       attempts 1, 2 and 4 were rerun on the present comparator (0.627,
+       0.530 and 0.778 ns at ss_cold). The MDAC's lead is the sampling
+       network's lag behind the input, which a strobe taken from P1E cannot
+       match, and the comparators' kick-cancelling devices moved their
+       instant 0.05 to 0.1 ns later. The model takes the measured skew and
+       meets SNDR with it.
+   * - model spreads drawn in the same run (m)
+     - not built
+     - typed-in spreads: comparator 6.40 mV, Cs/Cf 0.0556 and 0.0785 %
+     - the next piece of work on the model (design notes 10.5)
    * - half-stage MDAC offset (s)
      - within 10 mV
      - -11.8 to +13.6 mV

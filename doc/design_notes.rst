@@ -176,6 +176,14 @@ the middle of the amplify phase to 3 ns before its end at ss_cold, against
 0.0070 % with the 2/4 reset, and 0.039 % against 0.095 % at 20 MS/s (same
 runs). The residue errors stayed within 0.001 % of full scale.
 
+The comparators' kick-cancelling devices of section 2.2 load each strobe
+with 29 fC more, and the stage-1 comparators now sample 0.17 to 0.22 ns
+after P1E's mid-fall, against about 0.12 ns before. The skew reads 0.808 ns
+at ss_cold and 0.674 ns at ss_hot (model bench, sign-off run of
+2026-12-24). Attempts 1, 2 and 4 were rerun on this comparator at both
+corners (their records give the runs): 0.627, 0.530 and 0.778 ns at
+ss_cold, and none meets the budget. The row stays open for the reason above.
+
 2 Comparator
 ============
 
@@ -208,16 +216,71 @@ The trip-point decks now drive each comparator as the converter does
 (benches/trip_points.sp for stage 1 on the input and stage 2 behind stage
 1, benches/trip_points_half.sp for stage 3 behind stage 2, which stands for
 stages 3 to 6, and for the flash behind stage 6 with its dummy network),
-and the model bench runs both at every corner. With the comparator of
-commit 710fbd4 they read the errors in the first rows of the table below
-(the two decks run as the model bench runs them, stage 1 extracted,
-2026-12-24). The flash, which has no redundancy, lost 0.3 LSB of DNL at
-each of its outer thresholds.
+and the model bench runs both at every corner. The table gives the largest
+error of each position, before (the comparator of commit 710fbd4, the two
+decks run as the model bench runs them, stage 1 extracted, 2026-12-24) and
+after the change (the model bench of the sign-off run of 2026-12-24). The
+flash, which has no redundancy, had lost 0.3 LSB of DNL at each of its
+outer thresholds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Position, largest error (mV)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - stage 1 on the input, before
+     - 0.3
+     - 0.9
+     - 0.3
+     - 0.3
+   * - stage 2 behind stage 1, before
+     - 30.1
+     - 46.6
+     - 27.8
+     - 24.8
+   * - stage 3 behind stage 2, before
+     - 41.9
+     - 60.1
+     - 37.7
+     - 36.6
+   * - flash behind stage 6, before
+     - 126.2
+     - 129.1
+     - 116.1
+     - 123.9
+   * - stage 1 on the input, after
+     - 1.5
+     - 0.9
+     - 1.5
+     - 2.0
+   * - stage 2 behind stage 1, after
+     - 4.5
+     - 3.2
+     - 5.0
+     - 8.1
+   * - stage 3 behind stage 2, after
+     - 2.1
+     - 7.6
+     - 2.7
+     - 6.2
+   * - flash behind stage 6, after
+     - 3.9
+     - 11.9
+     - 5.8
+     - 14.3
+
+Before the change every position behind an OTA had its thresholds pushed
+outward, H and F3 high, L and F1 low, as a compressed input makes them.
 
 The kick deck (benches/kick.sp, ``signoff sim long/kick.toml kick``) holds
 stage 6 at +0.6 V, so it decides D = +1 and puts +0.4 V, F3's threshold, on
 the flash. The table gives the stage-6 output and F3's inner nodes at
-ss_cold, after the fifth strobe's midpoint, before and after the change.
+ss_cold, after the fifth strobe's midpoint, before and after the change
+(the deck at ss_cold, 2026-12-24, on the comparator of commit 710fbd4 and
+on the present one).
 
 .. list-table::
    :header-rows: 1
@@ -436,6 +499,17 @@ edge (section 8.2), showed no such gain: stage-1 residue error 0.07 to
 reads the input where residue does, and the same tables give every code at
 its ideal centre at all four corners. The earlier 0.03 LSB was the same
 reading error, from the input devices' own kick.
+
+5.6 Vectors in the trip-point search
+-----------------------------------
+
+The first run of the two trip-point decks placed flash F2 anywhere between
+-0.40 and +0.40 V. ngspice's vector(n) counts 0 to n-1 rather than
+holding zeros, so the stage-6 DAC offset of F2's search was 3 V where 0 was
+meant and its tests drove stage 6's input to 1.5 V, and the table of
+pending stage-2 decisions started with stale entries, which could halve a
+search window on a decision that belonged to no test. Every entry of those
+vectors is now set in the deck.
 
 6 Layout
 ========
@@ -1094,9 +1168,8 @@ to 0.59 LSB at the four corners (sign-off run of 2026-12-24). Those spreads
 came from the old ratio bench's reading instants and are four times the
 forced-decision bench's 0.0556 % and 0.0785 % (section 7.4). The model bench
 now takes the forced-decision spreads and the comparator sigma of the same
-sign-off run, 6.40 mV. The same eight draws, rescaled to those spreads in
-the parameter files of that run and rerun through the model in Icarus (a
-private script, not a bench of the project), read DNL 0.20 to 0.26 LSB and
-INL 0.18 to 0.23 LSB. The spreads are still typed in, and DNL and INL are still the
+sign-off run, 6.40 mV. With them the same eight seeded draws read DNL
+0.200 to 0.264 LSB and INL 0.179 to 0.234 LSB over the four corners (the
+clean-clone `.ci/run` of commit ca8afea). The spreads are still typed in, and DNL and INL are still the
 worst of eight draws rather than the 3-sigma corners of spreads drawn in
 the same run (signoff/pending, model_spreads_same_run).

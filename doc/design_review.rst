@@ -390,3 +390,79 @@ work repairs say so in their last column, and nothing of them is built yet.
        needed (clockpipe design notes, section 1.2).
      - aperture through the model bench at every corner. The row stays in
        signoff/pending with four attempts in its out_of_reach.
+
+5 Review of clean settling
+==========================
+
+The design after the settling repairs was read again from its cells and
+benches, with short runs on the schematic of a half stage feeding the
+flash and of stage 1 feeding stages 2 and 3. The tags continue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R27
+     - The trip-point bench drove the half stage's and the flash's
+       comparators from 50 Ohm sources. Behind a half-stage OTA the flash's
+       +400 mV comparator tripped near +526 mV at tt, because at the strobe
+       the driving outputs lose 44 mV of common mode and 10 % of their
+       difference while the threshold pairs sit on stiff taps.
+     - thresholds off by up to 130 mV
+     - The trip-point decks drive every position as the converter does, and
+       the model takes each stage's errors from its own position. Each
+       signal input of the comparator carries a 3.8/0.5 device on the
+       strobe that gives back the charge its input device takes (clockpipe
+       design notes, section 2.2).
+     - model runs trip_points and trip_points_half at every corner and
+       prints all nine comparators; the trip_error row holds them within
+       20 mV (at most 14.3 mV, the flash at ff_hot, in the clean-clone
+       `.ci/run` of commit ca8afea, against up to 129 mV before). The kick
+       deck (make kick) shows the nodes through the strobe at ss_cold.
+   * - R28
+     - At ss_hot with IBIAS at 20 uA the stage-1 OTA reads 41.7 dB at
+       +-0.4 V per side, and no row runs the loop at 20 uA.
+     - gain at 20 MS/s
+     - Cascode bias that tracks the saturation voltage, with mode rows.
+     - Not built. It is the work on power and modes, with R23.
+   * - R29
+     - The input-switch row was raised from 150 to 300 Ohm when the switch
+       was cut to 24/56, and no row judged the tracking it stood for.
+     - gate eased
+     - The tracking deck samples a 0.99 full-scale 4.375 MHz sine at 16
+       instants through the bench's source impedance and judges each
+       stage-1 residue against 2 Vin(t + delay) - D Vref, with one
+       least-squares delay.
+     - tracking at every corner, row input_tracking (at most 0.25 LSB at
+       the input), stage 1 extracted: 0.104 to 0.118 LSB in the clean-clone
+       `.ci/run` of commit ca8afea.
+   * - R30
+     - tests/cases/correction_no_reset.sv was a whole copy of the correction
+       logic with its bug written in.
+     - planted bug in a copy
+     - tests/cases/correction_no_reset.patch, a deliberate test bug whose
+       first lines say so, is applied to a copy of the logic.
+     - tests/test_model_rtl.py builds the reset test on the patched copy
+       and counts 128 unknown output bits; the product gives none.
+   * - R31
+     - Comments no longer matched their devices: ota_full's XM5 gate, the
+       reset switches' current, ota_half's boosters, and the CMFB's note
+       that S holds the outputs.
+     - misleading comments
+     - Corrected from the cells and from an operating point and a residue
+       run on the schematic at tt: XM5 is 42 fF in ota_full and 32 fF in
+       ota_half, the resets carry up to 166 and 128 uA in the gap, the
+       half-stage boosters run half the stage-1 current, and the output
+       reset (A low) holds the outputs while S presets the CMFB.
+     - Read.
+   * - R32
+     - The half stage's residue error is judged only at the fast and cold
+       crossing, so a half-stage current cut could pass CI.
+     - row missing
+     - A half-stage residue row at every corner and in each mode.
+     - Not built. It is the work on power and modes.

@@ -171,3 +171,30 @@ Outcome
      .ends stage_full
      
      * minimum inverter, 2:1 for equal edges
+
+Rerun with the kick-cancelling comparator
+  On 2026-12-24 the aperture deck and its measurement (--skip 3 --slope 25,
+  as the model bench runs them) were rerun at ss_cold and ss_hot on the
+  comparator whose signal inputs carry the strobe-driven devices of
+  clockpipe design notes, section 2.2, each variant in a worktree of commit
+  6310da1. The patch above was applied, with stage 1 extracted, against the
+  model bench's figures of the sign-off run of 2026-12-24 on the same
+  comparator. Only the aperture was rerun: no residue, clock or convert run
+  was made with the change.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - SEB strobe, extracted (ns)
+       - With the change (ns)
+     * - ss_cold
+       - 0.808
+       - 0.778
+     * - ss_hot
+       - 0.674
+       - 0.631
+
+  The local strobe takes the comparators back to 0.12 to 0.17 ns after P1E's
+  mid-fall, but the skew still misses 0.5 ns at both corners, as the
+  analysis above predicts.

@@ -58,7 +58,7 @@ after each settles, and forms DOUT = sum of b_k 2^(7-k) over k = 1..6, plus f.
 The stage-1 MDAC is drawn (layout/mdac_full.py, picture in
 doc/mdac_full_layout.png). Its OTA, its CMFB and its network of capacitors,
 switches and decode are drawn leaves, and mdac_full joins them. In the
-`.ci/run` on a clean clone of 2026-12-23 (commit b4a7ccb),
+`.ci/run` on a clean clone of 2026-12-24 (commit ca8afea),
 signoff/mdac_full.toml ended in SIGNOFF PASS: the drawn block was clean in
 KLayout and Magic DRC, matched its schematic in netgen LVS (113 devices, 25
 ports, 38,596 um2, 2.48 pF of extracted wiring), met its residue row at the
@@ -71,48 +71,45 @@ alone, and m from the model.
 
 The table gives the figures of that `.ci/run` (corners tt: 1.8 V, 25 C;
 ss_cold: 1.7 V, -40 C; ss_hot: 1.7 V, 85 C; ff_hot: 1.9 V, 85 C). Its
-signoff/clockpipe.toml ended in SIGNOFF FAIL on one row besides the open
-aperture skew: model_match met its 2 mV limit by a factor of 30 or more, and
-signoff took the figure for one printed without its unit's prefix. The
-figure is in mV, so the bench now lists it as printed (clockpipe.toml), and
-nothing else changed in the circuits or benches. The `.ci/run` on a clean
-clone of that commit (0fc39bf) gave the same figures, and
-signoff/clockpipe.toml ended in SIGNOFF OPEN with only the aperture skew row
-of signoff/pending open. The three planted circuit and logic faults of that
-configuration were caught in both runs. Residue figures are
-read 0.5 ns before the next stage samples (design notes 8.2).
+signoff/clockpipe.toml ended in SIGNOFF OPEN with only the aperture skew
+row of signoff/pending open, and its three planted circuit and logic
+faults were caught. Residue figures are read 0.5 ns before the next stage
+samples (design notes 8.2), and so is convert's input. convert's 16
+inputs sit at code centres, so a right code reads an error of 0.000 and a
+wrong one at least 1 LSB (design notes 5.5).
 
 | figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| stage-1 residue error, 10 MS/s (% FS), x | residue | <= 0.3 | 0.083 | 0.068 | 0.068 | 0.088 |
-| stage-1 residue error, 20 MS/s (% FS, stretch), x | residue | <= 0.3 | 0.074 | 0.069 | 0.134 | 0.087 |
-| stage-1 output move, mid-phase to 3 ns before the end (% FS), x | residue | <= 0.02 | 0.0057 | 0.0061 | 0.0058 | 0.0054 |
-| stage-2 output move, mid-phase to 3 ns before the end (% FS), s | residue | <= 0.02 | 0.0034 | 0.0030 | 0.0038 | 0.0039 |
+| stage-1 residue error, 10 MS/s (% FS), x | residue | <= 0.3 | 0.089 | 0.069 | 0.075 | 0.101 |
+| stage-1 residue error, 20 MS/s (% FS, stretch), x | residue | <= 0.3 | 0.091 | 0.067 | 0.095 | 0.108 |
+| stage-1 output move, mid-phase to 3 ns before the end (% FS), x | residue | <= 0.02 | 0.0058 | 0.0061 | 0.0054 | 0.0055 |
+| stage-2 output move, mid-phase to 3 ns before the end (% FS), s | residue | <= 0.02 | 0.0036 | 0.0032 | 0.0031 | 0.0040 |
 | OTA DC gain over +-0.4 V per side (dB), x | ota_loop | >= 63 | 84.2 | 83.0 | 73.7 | 83.0 |
-| stage-1 loop phase margin (degrees), x | ota_loop | >= 60 | 83.8 | 84.4 | 84.8 | 83.3 |
-| half-stage loop phase margin, stage and flash load (degrees), s | half_loop | >= 60 | 85.2 | 87.7 | 86.6 | 84.6 |
-| common-mode loop phase margin, full and half (degrees), x and s | cm_loop | >= 45 | 97.5 | 99.2 | 98.0 | 97.0 |
-| stage-1 booster crossover over closed-loop bandwidth, x | booster | >= 1 | 1.51 | 1.53 | 1.42 | 1.46 |
-| stage-1 booster phase margin (degrees), x | booster | >= 45 | 51.2 | 49.4 | 52.2 | 52.5 |
-| half-stage booster crossover over closed-loop bandwidth, s | booster | >= 1 | 2.03 | 2.13 | 1.79 | 2.02 |
+| stage-1 loop phase margin (degrees), x | ota_loop | >= 60 | 84.1 | 84.6 | 85.0 | 83.7 |
+| half-stage loop phase margin, stage and flash load (degrees), s | half_loop | >= 60 | 85.6 | 87.7 | 86.8 | 85.1 |
+| common-mode loop phase margin, full and half (degrees), x and s | cm_loop | >= 45 | 97.4 | 99.0 | 97.8 | 96.9 |
+| stage-1 booster crossover over closed-loop bandwidth, x | booster | >= 1 | 1.59 | 1.62 | 1.47 | 1.54 |
+| stage-1 booster phase margin (degrees), x | booster | >= 45 | 51.1 | 49.3 | 52.2 | 52.5 |
+| half-stage booster crossover over closed-loop bandwidth, s | booster | >= 1 | 2.20 | 2.31 | 1.92 | 2.19 |
 | half-stage booster phase margin (degrees), s | booster | >= 45 | 54.3 | 51.8 | 54.5 | 56.5 |
 | start-up from a supply ramp (cycles), x | startup | <= 20 | 2 | 3 | 2 | 2 |
-| comparator offset sigma, 30 samples (mV), s | comparator_offset | <= 20 | 6.48 | | | |
-| largest code error, 16 inputs (LSB), x | convert | <= 1 | 0.030 | 0.114 | 0.035 | 0.016 |
-| power (mW), x | convert | <= 5 at tt | 4.11 | | | |
+| comparator offset sigma, 30 samples (mV), s | comparator_offset | <= 20 | 6.40 |  |  |  |
+| largest code error, 16 inputs (LSB), x | convert | <= 1 | 0.000 | 0.000 | 0.000 | 0.000 |
+| power (mW), x | convert | <= 5 at tt | 4.12 |  |  |  |
 | stage and flash codes never seen, x | convert | 0 | 0 | 0 | 0 | 0 |
-| in-place trip-point error (mV), x | model | <= 20 | 10.7 | 9.6 | 8.0 | 11.1 |
-| comparator to MDAC aperture skew (ns), x | model | <= 0.5 | 0.417 | 0.708 | 0.636 | 0.355 |
+| in-place trip-point error, four positions (mV), x | model | <= 20 | 4.5 | 11.9 | 5.8 | 14.3 |
+| comparator to MDAC aperture skew (ns), x | model | <= 0.5 | 0.465 | 0.807 | 0.674 | 0.399 |
 | input switch resistance (Ohm), s | switches | <= 300 | 139.5 | 270.4 | 200.3 | 109.6 |
+| stage-1 tracking error, 4.375 MHz full-scale sine (LSB at the input), x | tracking | <= 0.25 | 0.104 | 0.118 | 0.104 | 0.107 |
 | stage-to-stage switch resistance (Ohm), s | switches | <= 1500 | 645 | 1244 | 928 | 504 |
 | shortest non-overlap gap (ns), s | clock_timing | 1.5 to 3 | 2.16 | 2.66 | 2.87 | 1.86 |
 | early-phase lead (ns), s | clock_timing | 0.3 to 0.6 | 0.433 | 0.468 | 0.563 | 0.396 |
-| DNL, comparators at 3 sigma, earlier ratio spread (LSB), m | model | within 0.5 | 0.315 | 0.353 | 0.366 | 0.317 |
-| INL (LSB), m | model | within 1 | 0.425 | 0.417 | 0.425 | 0.429 |
-| SNDR near Nyquist, sampled noise estimated from .noise (dB), m | model | >= 46 | 49.66 | 49.69 | 49.65 | 49.62 |
-| SFDR near Nyquist (dB, stretch), m | model | >= 58 | 68.3 | 68.7 | 68.6 | 68.1 |
-| largest threshold error that keeps every code (mV), m | model | 180 to 220 | 200 | 200 | 195 | 200 |
-| model against the extracted stage-1 residue, 33 inputs (mV), m and x | model_match | <= 2 | 0.049 | 0.054 | 0.060 | 0.035 |
+| DNL, comparators at 3 sigma (LSB), m | model | within 0.5 | 0.200 | 0.240 | 0.264 | 0.226 |
+| INL (LSB), m | model | within 1 | 0.180 | 0.234 | 0.179 | 0.228 |
+| SNDR near Nyquist, sampled noise estimated from .noise (dB), m | model | >= 46 | 49.68 | 49.67 | 49.66 | 49.57 |
+| SFDR near Nyquist (dB, stretch), m | model | >= 58 | 68.5 | 69.2 | 68.8 | 68.1 |
+| largest threshold error that keeps every code (mV), m | model | 180 to 220 | 195 | 195 | 195 | 190 |
+| model against the extracted stage-1 residue, 33 inputs (mV), m and x | model_match | <= 2 | 0.061 | 0.054 | 0.091 | 0.080 |
 | logic: words that differ from the ideal quantiser (of 4098) | logic_bench | 0 | 0 | | | |
 | logic: unknown output bits after reset | logic_reset | 0 | 0 | | | |
 | logic: worst setup and hold slack, slow and fast (ns) | flow | >= 0 | 18.60, 0.144 | | | |
@@ -121,7 +118,7 @@ read 0.5 ns before the next stage samples (design notes 8.2).
 The fast and cold crossing (ff devices, 1.9 V, -40 C, low R and C) is held
 by four rows at ff_hot with the temperature at -40 C: non-overlap gap
 1.575 ns (at least 1.5), early-phase lead 0.318 ns (at least 0.3), stage-1
-residue error 0.111 % and stage-2 residue error 0.094 % (each at most 0.3),
+residue error 0.116 % and stage-2 residue error 0.095 % (each at most 0.3),
 the residue figures with stage 1 extracted (the same run).
 
 Every block bench also ran once at the six corner crossings that the
@@ -130,8 +127,8 @@ stage 1 extracted, table in doc/crossings_table.rst). Every figure there
 met its row except the aperture skew, 0.629 ns at ss, 1.7 V, -40 C with
 low R and C, which the aperture_skew row of signoff/pending covers. Those
 runs were made on commit ac546e4, before the boosters, the output reset,
-the input switches and the residue read instant changed, and were not
-repeated since.
+the input switches, the residue read instant and the comparators' kick
+cancellation changed, and were not repeated since.
 
 A figure marked m comes from the real-number model (rtl/clockpipe_model.sv)
 in Icarus, with every parameter taken from block decks that the model bench
@@ -139,14 +136,34 @@ runs at the same corner with stage 1 extracted (design notes 10.1); its
 sampled noise is an estimate from .noise. doc/datasheet.rst gives the
 model's equations, its runs and its curves.
 
+### Comparators in place
+
+Each sub-ADC comparator is judged where the converter uses it: stage 1 on
+the input through the bench's 50 Ohm source, stage 2 behind stage 1's OTA,
+stage 3 behind stage 2 (for stages 3 to 6), and the flash behind stage 6
+with its dummy sampling network, all 15 comparators on the reference
+ladder. The table gives the largest trip-point error of each position from
+the model bench of the same `.ci/run`. The model takes each stage's errors
+from its own position. Before the comparator carried its kick-cancelling
+devices the same decks read up to 46.6, 60.1 and 129.1 mV behind stage 1,
+behind a half stage and at the flash (design notes 2.2).
+
+| position, largest error (mV) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| stage 1 on the input | 1.5 | 0.9 | 1.5 | 2.0 |
+| stage 2 behind stage 1 | 4.5 | 3.2 | 5.0 | 8.1 |
+| stage 3 behind stage 2 | 2.1 | 7.6 | 2.7 | 6.2 |
+| flash behind stage 6 | 3.9 | 11.9 | 5.8 | 14.3 |
+
 The aperture skew misses its 0.5 ns budget at ss_cold and ss_hot and stands
 in signoff/pending, with four attempts recorded in the row's out_of_reach
 (design notes 1.2). The fourth, a strobe from P1E through a high-threshold
 inverter, showed that the MDAC's lead is the sampling network's lag behind
-the input, which no strobe taken from P1E can match. In the first cut, on the schematic and before the bias
-and clock repairs, it read 0.58 ns at both; which of the changes since
-added the rest was not run apart. The model takes the measured skew and
-meets its SNDR row with it.
+the input, which no strobe taken from P1E can match. The kick-cancelling
+devices load the strobes and moved the comparators' instant 0.05 to 0.1 ns
+later (0.713 ns at ss_cold before). Attempts 1, 2 and 4, rerun on the
+present comparator, read 0.627, 0.530 and 0.778 ns at ss_cold. The model
+takes the measured skew and meets its SNDR row with it.
 
 ### Mismatch
 
@@ -172,18 +189,26 @@ stage samples. Run with one part's mismatch at a time (`make
 mismatch_split`), the capacitors give the whole ratio spread, and the
 transistors move it by less than 0.001 % (design notes 7.4). The earlier
 figures of 0.228 and 0.286 % came from reading the residue at the next
-stage's sampling edge. The half-stage offset is 4.2 mV sigma at its input
-(7.2).
+stage's sampling edge. The model bench takes 0.0556 and 0.0785 % and the
+comparator sigma of the CI run as typed-in constants, which
+signoff/pending lists until the model draws its spreads in its own run
+(design notes 10.5). The half-stage offset is 4.2 mV sigma at its input
+(7.2). mismatch_trips drives each comparator from a 50 Ohm source, so it
+gives the spread of the thresholds, not their place behind an OTA.
 
 ### Run time
 
 Each bench runs on one core a corner, except the model and model_match
 benches, which run their block decks three at a time. The `.ci/run` of
-commit b4a7ccb took 31.3 minutes on 8 cores with an otherwise idle machine:
-25.6 minutes for the rows of signoff/clockpipe.toml and 5.0 minutes for its
-three planted faults, which signoff runs after the rows. That of 0fc39bf
-took 38.9 minutes (32.9 for the rows, 5.1 for the faults). CI still takes
-longer than the 30 minutes it aims at (design notes 12).
+commit ca8afea took 50.8 minutes and 310 CPU-minutes on 8 cores: 42.0
+minutes for the rows of signoff/clockpipe.toml and 6.7 minutes for its
+three planted faults, which signoff runs after the rows. For its first 25
+minutes the machine also ran the eight aperture runs of the attempt reruns
+(design notes 1.2), so an idle machine would take less. The `.ci/run` of
+commit ac546e4 took 195 CPU-minutes. The two trip-point decks and the
+tracking bench are the new work since the last runs, and their shares were
+not run apart. CI takes longer than the 30 minutes it aims at (design
+notes 12).
 
 ## 3 Set-up and use
 
@@ -223,6 +248,7 @@ below.
 | `make crossings` | the block benches at the six corner crossings, outside CI, into doc/crossings_table.rst |
 | `make mismatch` | the MDAC ratio and offset and the in-place trip points with 30 mismatch samples, outside CI |
 | `make mismatch_split` | the MDAC ratio and offset run once for each part's mismatch alone (capacitors, OTA, switches) and once with all of it, outside CI |
+| `make kick` | the stage-6 outputs and a flash comparator's inner nodes through one strobe at ss_cold (long/kick.toml), outside CI |
 
 ## 4 Repository
 
