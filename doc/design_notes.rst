@@ -1095,7 +1095,10 @@ decision, as measured on the transistors by the convert bench
 gap. The clock is entered with an even split although CLKD is low for
 51.8 to 52.4 ns, which leaves the odd-stage captures less time than they
 have. The reset input is bounded at 20 ns from the pin, which sets the
-worst setup path.
+worst setup path. With the kick-cancelling comparators the same figures
+read 0.935 and 50.331 ns at ss_cold and 0.453 and 50.126 ns at ff_hot (the
+clean-clone `.ci/run` of commit ca8afea), inside the same rounded bounds of
+5.0 and 54.5 ns, so the SDC was left as it is.
 
 12 Run time after the model
 ===========================
