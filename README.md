@@ -204,8 +204,11 @@ commit ca8afea took 50.8 minutes and 310 CPU-minutes on 8 cores: 42.0
 minutes for the rows of signoff/clockpipe.toml and 6.7 minutes for its
 three planted faults, which signoff runs after the rows. For its first 25
 minutes the machine also ran the eight aperture runs of the attempt reruns
-(design notes 1.2), so an idle machine would take less. The `.ci/run` of
-commit ac546e4 took 195 CPU-minutes. The two trip-point decks and the
+(design notes 1.2). The `.ci/run` on a clean clone of commit 81a7c9e,
+which changes only documents and pending reasons, gave the same figures on
+an idle machine in 44.2 minutes and 287 CPU-minutes (34.6 minutes for the
+rows, 8.8 for the faults). The `.ci/run` of commit ac546e4 took 195
+CPU-minutes. The two trip-point decks and the
 tracking bench are the new work since the last runs, and their shares were
 not run apart. CI takes longer than the 30 minutes it aims at (design
 notes 12).
