@@ -17,7 +17,7 @@ import sys
 
 import numpy as np
 
-from .residue import VREF, decision, sampled_instants
+from .residue import VREF, judged, residue_points, sampled_instants
 from .waveform import MeasureError, crossings, logic_level, read_table, run_folder, sample
 
 LSB = 1.6 / 256
@@ -29,27 +29,20 @@ COLUMNS = ("time", "v(vdd)", "v(inp_s)", "v(inn_s)", "v(o1p)", "v(o1n)", "v(h1)"
 
 # ------------------------------------------------------------------ samples
 def samples(table, skip, expect):
-    """(sampling instant, D, residue) of each judged sample."""
+    """(sampling instant, D, residue) of each judged sample, paired and read
+    as the residue bench pairs and reads them."""
     level = logic_level(table)
     time = table["time"]
+    source = table["v(inp_s)"] - table["v(inn_s)"]
     vout = table["v(o1p)"] - table["v(o1n)"]
     inputs = crossings(time, table["v(p1e)"], level, "fall")
     outputs = crossings(time, table["v(p2e)"], level, "fall")
     if len(inputs) <= skip:
         raise MeasureError(f"{len(inputs)} sampling edges, fewer than the {skip} of the lead-in")
     reads = sampled_instants(time, table["v(p2e)"], outputs, level)
-    points = []
-    for instant in inputs[skip:]:
-        later = np.nonzero(outputs > instant)[0]
-        if not later.size:
-            break
-        edge, read = outputs[later[0]], reads[later[0]]
-        chosen = decision(sample(time, table["v(h1)"], edge)[0] > level,
-                          sample(time, table["v(l1)"], edge)[0] > level)
-        points.append((float(instant), chosen, float(sample(time, vout, read)[0])))
-    if len(points) < expect:
-        raise MeasureError(f"{len(points)} samples after the lead-in, {expect} expected")
-    return points[:expect]
+    points = residue_points(time, source, vout, table["v(h1)"], table["v(l1)"], inputs, outputs, level,
+                            output_reads=reads)
+    return [(float(start), chosen, float(out)) for start, _, chosen, out, _, _ in judged(points, inputs[skip], expect)]
 
 
 # ------------------------------------------------------------------ fit
