@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all tables test check signoff convert crossings mismatch mismatch_split model_long plots kick clean
+.PHONY: all tables test check signoff convert crossings mismatch mismatch_split model_long plots kick sine clean
 all: tables rtl
 
 include mk/rtl.mk mk/flow.mk
@@ -108,3 +108,19 @@ mismatch_split:
 # outside CI
 kick:
 	signoff sim long/kick.toml kick --corner ss_cold
+
+# a 64-sample coherent sine near Nyquist through the whole converter, stage 1
+# extracted, four ngspice runs at a time, at tt and then ss_hot, outside CI.
+# Each corner keeps its own folder, because signoff sim empties the one it is
+# given.
+# The model's figures on the same inputs come from the parameters that the
+# model bench of the last `make signoff` wrote at that corner, and that run
+# must be there.
+SINE_MODEL = build/signoff/clockpipe/spec/model
+sine: rtl extract
+	signoff sim long/sine.toml sine --corner tt --out build/signoff/sine-tt
+	signoff sim long/sine.toml sine --corner ss_hot --out build/signoff/sine-ss_hot
+	SIGNOFF_DIR=build/signoff/sine-tt/spec/sine/tt SIGNOFF_VDD=1.8 \
+	  $(PYTHON) -m measure.sine --tables-only --model-params $(SINE_MODEL)/tt/model/sine.params
+	SIGNOFF_DIR=build/signoff/sine-ss_hot/spec/sine/ss_hot SIGNOFF_VDD=1.7 \
+	  $(PYTHON) -m measure.sine --tables-only --model-params $(SINE_MODEL)/ss_hot/model/sine.params

@@ -154,7 +154,9 @@ counted from the CLKD fall half a cycle before the rise that they precede.
 --------------------------
 
 The table gives the converter at tt (1.8 V, 25 C, 10 MS/s) in the
-`.ci/run` on a clean clone of 2026-12-24 (commit ca8afea).
+`.ci/run` on a clean clone of 2026-12-24 (commit ca8afea), except the
+model's rows (m), which come from the model bench at tt with its spreads
+drawn in its own run (signoff sim of 2026-12-24, section 6).
 
 .. list-table::
    :header-rows: 1
@@ -187,21 +189,25 @@ The table gives the converter at tt (1.8 V, 25 C, 10 MS/s) in the
      - at most 5
      - 4.12
      - x
-   * - DNL (LSB)
+   * - DNL, worst 3-sigma corner of the spreads (LSB)
      - within 0.5
-     - 0.200
+     - 0.280
      - m
-   * - INL (LSB)
+   * - INL, worst 3-sigma corner of the spreads (LSB)
      - within 1
-     - 0.180
+     - 0.202
      - m
-   * - SNDR at 4.978 MHz (dB)
+   * - SNDR at 4.978 MHz, 0.99 of full scale, worst 3-sigma corner (dB)
      - at least 46
-     - 49.68
+     - 42.39, unmet
      - m
-   * - SFDR at 4.978 MHz (dB, stretch)
+   * - SFDR at 4.978 MHz, worst 3-sigma corner (dB, stretch)
      - at least 58
-     - 68.5
+     - 51.05, unmet
+     - m
+   * - SNDR and SFDR at 4.978 MHz at the measured terms (dB)
+     -
+     - 49.69, 68.4
      - m
    * - sampled noise at the input, estimate from .noise (uV rms)
      -
@@ -209,7 +215,7 @@ The table gives the converter at tt (1.8 V, 25 C, 10 MS/s) in the
      - m
    * - model against the extracted stage-1 residue, 33 inputs (mV)
      - at most 2
-     - 0.061
+     - 0.292
      - m, x
 
 5 Corners
@@ -218,7 +224,10 @@ The table gives the converter at tt (1.8 V, 25 C, 10 MS/s) in the
 Every row is judged at the four sign-off corners: tt (1.8 V, 25 C), ss_cold
 (ss, 1.7 V, -40 C, high R and C), ss_hot (ss, 1.7 V, 85 C, high R and C) and
 ff_hot (ff, 1.9 V, 85 C, low R and C). The table gives each figure of
-the `.ci/run` on a clean clone of 2026-12-24 (commit ca8afea). Residue
+the `.ci/run` on a clean clone of 2026-12-24 (commit ca8afea), except the
+rows of the model bench (m, and its trip-point and aperture rows), which
+come from that bench at each corner with its spreads drawn in its own run
+(signoff sim of 2026-12-24), and the model match (same day). Residue
 figures are read 0.5 ns before the next stage samples.
 
 .. list-table::
@@ -374,36 +383,78 @@ figures are read 0.5 ns before the next stage samples.
      - 0.468
      - 0.563
      - 0.396
-   * - DNL, comparators at 3 sigma (LSB), m
+   * - DNL, worst 3-sigma corner of the spreads (LSB), m
      - within 0.5
-     - 0.200
-     - 0.240
-     - 0.264
-     - 0.226
-   * - INL (LSB), m
+     - 0.280
+     - 0.300
+     - 0.285
+     - 0.300
+   * - INL, worst 3-sigma corner of the spreads (LSB), m
      - within 1
-     - 0.180
-     - 0.234
-     - 0.179
-     - 0.228
-   * - SNDR near Nyquist, sampled noise estimated from .noise (dB), m
+     - 0.202
+     - 0.232
+     - 0.208
+     - 0.233
+   * - SNDR near Nyquist, worst 3-sigma corner (dB), m
      - at least 46
-     - 49.68
-     - 49.67
-     - 49.66
-     - 49.57
-   * - SFDR near Nyquist (dB, stretch), m
+     - 42.39
+     - 42.20
+     - 42.85
+     - 42.03
+   * - SFDR near Nyquist, worst 3-sigma corner (dB, stretch), m
      - at least 58
-     - 68.5
-     - 69.2
-     - 68.8
-     - 68.1
+     - 51.05
+     - 50.67
+     - 51.91
+     - 50.34
+   * - SNDR at the measured terms (dB), m
+     -
+     - 49.69
+     - 49.67
+     - 49.67
+     - 49.57
    * - SNDR without the noise estimate (dB), m
      -
-     - 49.86
+     - 49.88
      - 49.85
      - 49.89
-     - 49.82
+     - 49.81
+   * - DNL, Monte Carlo of 1000 draws, mean + 3 sigma (LSB), m
+     -
+     - 0.122
+     - 0.135
+     - 0.125
+     - 0.138
+   * - INL, Monte Carlo of 1000 draws, mean + 3 sigma (LSB), m
+     -
+     - 0.105
+     - 0.133
+     - 0.108
+     - 0.126
+   * - stage-1 effective Cs/Cf sigma, 20 draws (%), x
+     - at most 0.13
+     - 0.0447
+     - 0.0430
+     - 0.0445
+     - 0.0452
+   * - half-stage effective Cs/Cf sigma, 20 draws (%), s
+     - at most 0.26
+     - 0.0715
+     - 0.0703
+     - 0.0710
+     - 0.0723
+   * - stage-1 MDAC offset at its input, mean +-3 sigma (mV), x
+     - within 10
+     - +14.43
+     - +14.30
+     - +13.81
+     - +15.10
+   * - half-stage MDAC offset at its input, mean +-3 sigma (mV), s
+     - within 10
+     - -12.07
+     - -12.63
+     - -11.66
+     - -12.16
    * - sampled noise at the input, estimate from .noise (uV rms), m
      -
      - 376
@@ -414,14 +465,14 @@ figures are read 0.5 ns before the next stage samples.
      - 180 to 220
      - 195
      - 195
-     - 195
      - 190
-   * - model against the extracted stage-1 residue, 33 inputs (mV), m and x
+     - 190
+   * - model against the extracted stage-1 residue, 33 inputs and six at the thresholds (mV), m and x
      - at most 2
-     - 0.061
-     - 0.054
-     - 0.091
-     - 0.080
+     - 0.292
+     - 0.200
+     - 0.257
+     - 0.109
 
 The fast and cold crossing (ff, 1.9 V, -40 C, low R and C) is held by four
 rows at ff_hot with the temperature at -40 C: non-overlap gap 1.575 ns,
@@ -480,22 +531,29 @@ see Vin + t_a dVin/dt, t_a being the aperture skew. The sampled noise is an
 estimate from .noise, added at the input as a seeded normal draw.
 
 At each corner the model bench runs its own block decks for every
-parameter (design notes 10.1): the residue at eight inputs (r, the
-closed-loop gain and Vos of stage 1 and the half stage), the two OTA loops
-(A and the amplify-phase noise), the sampling networks (sampled noise), the
-in-place trip points (eH, eL and the flash errors) and the aperture bench
-(t_a). The trip points come from four positions, each driven as in the
-converter: stage 1 on the input, stage 2 behind stage 1, stage 3 behind
-stage 2, whose errors stand for stages 3 to 6, and the flash behind stage 6.
-The spreads are typed in from the mismatch runs: comparator offset sigma
-6.40 mV (comparator_offset in CI) and effective Cs/Cf sigma 0.0556 % (stage
-1) and 0.0785 % (half stage) from the forced-decision bench of section 7,
-which runs outside CI. For DNL and INL every comparator sits at its in-place error plus
-3 sigma on the side of that error, and the ratios of the six stages are
-drawn eight times from their measured spreads with fixed seeds, the worst
-draw being reported. DNL and INL come from a slow ramp of 80 samples a
-code, SNDR and SFDR from a coherent 4096-point sine of 2039 cycles
-(4.978 MHz) at 0.99 of full scale.
+parameter (design notes 10.1 and 10.6): the forced-decision deck with
+stage 1 extracted and driving the half stage (r, the closed-loop gain, Vos
+and the VREFP - VREFN that the stages see, which the model takes as its
+Vref), the two OTA loops (A and the amplify-phase noise), the sampling
+networks (sampled noise), the in-place trip points (eH, eL and the flash
+errors) and the aperture bench (t_a). The trip points come from four
+positions, each driven as in the converter: stage 1 on the input, stage 2
+behind stage 1, stage 3 behind stage 2, whose errors stand for stages 3 to
+6, and the flash behind stage 6. The settling error e_s is the rest of the
+closed-loop gain after A, not a reading of the settling (section 10).
+
+The spreads are drawn in the same run with fixed seeds: 20 draws of the
+forced-decision deck give the sigma of r and of Vos, referred to the stage
+input, for stage 1 and for the half stage, and one deck of 24 comparators
+gives the comparator offset sigma. DNL, INL, SNDR and SFDR are judged at
+the 32 corners of five factors at +-3 sigma (stage-1 ratio, stage-2 ratio,
+ratios of stages 3 to 6, stage-1 offset, offsets of stages 2 to 6), with
+every comparator at its in-place error and 3 sigma further along it; each
+row takes its worst corner. DNL and INL come from the exact code widths of
+the model's static transfer, SNDR and SFDR from a coherent 4096-point sine
+of 2039 cycles (4.978 MHz) at 0.99 of full scale. Beside them the bench
+prints mean + 3 sigma of DNL and INL over a seeded Monte Carlo of 1000
+draws from the same spreads, a figure and not a row.
 
 Longer records run outside CI as the make target model_long (run of
 2026-12-23, m): a 2^16-sample sine histogram with the comparators at 3
@@ -509,16 +567,81 @@ The model's threshold-error sweep moves both thresholds of stages 1 and 2
 by the same error and runs a ramp at 16 points a code. With the corner's
 parameters every code holds and every residue stays within +-Vref (or
 within the peak that a full-scale input reaches at zero error) up to
-195 mV at every corner. At 200 mV the residue leaves that range, and at
+195 mV at tt and ss_cold and 190 mV at ss_hot and ff_hot (the model
+bench's runs of 2026-12-24; the sweep steps by 5 mV). At 200 mV the residue leaves that range, and at
 210 mV codes go missing, as the 1.5-bit redundancy of Vref/4 (200 mV)
 predicts.
+
+A sine on transistors
+---------------------
+
+The make target sine (long/sine.toml, outside CI) converts a coherent sine
+of 31 cycles in 64 samples (4.844 MHz) at -0.5 dBFS through the whole
+converter, stage 1 extracted, as four ngspice runs of 16 samples side by
+side that join into one record, and fits a sine to the codes. The ideal
+8-bit quantiser is given the sampled inputs of the same record, and the
+model the same inputs with the parameters of its own bench at that corner.
+A 64-sample record of 31 cycles holds only 32 levels, so its quantisation
+error is not white and the ideal quantiser reads 48 to 51 dB, against
+49.9 dB for a long record at this amplitude: the three figures are read
+against one another, not against 6.02 N + 1.76 dB. Runs: signoff sim of
+long/sine.toml at tt and at ss_hot, 2026-12-24 (x), and the model bench at
+the same corners on the same day (m).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - SINAD, transistors (dB), x
+     - 50.56
+     - 50.55
+   * - SFDR, transistors (dB), x
+     - 58.06
+     - 56.55
+   * - ENOB, transistors (bits), x
+     - 8.107
+     - 8.104
+   * - SINAD, ideal 8-bit quantiser on the same inputs (dB)
+     - 50.21
+     - 49.95
+   * - SFDR, ideal 8-bit quantiser (dB)
+     - 54.66
+     - 57.21
+   * - SINAD, model on the same inputs (dB), m
+     - 49.90
+     - 49.64
+   * - SFDR, model (dB), m
+     - 58.85
+     - 57.18
+   * - power over the record (mW), x
+     - 4.117
+     - 3.858
+   * - figure of merit P / (2^ENOB fs) (pJ per step), x
+     - 1.49
+     - 1.40
+
+The transistors read 0.35 and 0.60 dB above the ideal quantiser. The
+inputs are read at the fall of P1E, and a sine fit puts the converter's
+codes 261 ps (tt) and 95 ps (ss_hot) later, about one LSB of the sine's
+slope at tt: its codes differ from the ideal quantiser's by one LSB at 31
+(tt) and 12 (ss_hot) of the 64 samples. The converter therefore quantises
+the same sine at another phase, and on a record of 32 levels the
+quantisation error depends on the phase by more than these differences.
+Within that resolution the converter on transistors is an ideal 8-bit
+quantiser at tt and ss_hot, and the model reads 0.66 and 0.91 dB below it.
 
 7 Mismatch
 ==========
 
-The mismatch rows run on the schematic at tt with 30 fixed-seed samples.
-The comparator offset runs in CI; the MDAC and in-place trip-point runs are
-the make target mismatch, outside CI, because of their run time.
+The MDAC and comparator spreads are drawn by the model bench in its own run
+at every corner, with fixed seeds: 20 draws of the forced-decision deck,
+with stage 1 extracted and in place, and one deck of 24 comparators. The
+mismatch rows read them in CI (section 5 gives every corner). The
+comparator offset row runs its own 30 samples at tt, and the in-place
+trip-point run under mismatch and a 30-sample MDAC run on the schematic,
+each MDAC alone, are the make target mismatch, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -531,34 +654,49 @@ the make target mismatch, outside CI, because of their run time.
      - at most 20
      - 6.40
      - comparator_offset, 30 samples at tt, in CI
+   * - comparator offset sigma, 24 comparators (mV)
+     -
+     - 6.33 to 6.85
+     - model bench at the four corners, signoff sim of 2026-12-24
    * - stage-1 effective Cs/Cf sigma (%)
      - at most 0.13
-     - 0.0556
-     - mismatch_mdac, 30 samples at tt, commit cd37781
+     - 0.0430 to 0.0452
+     - model bench, 20 draws at each corner, signoff sim of 2026-12-24
    * - half-stage effective Cs/Cf sigma (%)
      - at most 0.26
-     - 0.0785
-     - mismatch_mdac, 30 samples at tt, commit cd37781
+     - 0.0703 to 0.0723
+     - model bench, as above
    * - stage-1 MDAC offset at its input, mean +-3 sigma (mV)
      - within 10
-     - -8.8 to +9.6
-     - mismatch_mdac, 30 samples at tt, commit cd37781
+     - +13.81 to +15.10, unmet
+     - model bench, as above
    * - half-stage MDAC offset at its input, mean +-3 sigma (mV)
      - within 10
-     - -11.8 to +13.6, unmet
-     - mismatch_mdac, 30 samples at tt, commit cd37781
+     - -11.66 to -12.63, unmet
+     - model bench, as above
+   * - stage-1 and half-stage Cs/Cf sigma, each MDAC alone (%)
+     - at most 0.13 and 0.26
+     - 0.0556 and 0.0785
+     - mismatch_mdac, 30 samples at tt on the schematic, commit cd37781
+   * - stage-1 and half-stage offset, each MDAC alone, mean +-3 sigma (mV)
+     - within 10
+     - -8.8 to +9.6 and -11.8 to +13.6
+     - mismatch_mdac, as above
    * - worst in-place trip-point error, mean + 3 sigma (mV)
      - at most 80
      - 32.7
      - mismatch_trips, before the bias and clock repairs, not repeated
 
 The capacitor-ratio rows were set so that 3 sigma of the ratio error moves
-a stage-1 transition by at most 0.25 LSB. The ratio is taken from the
-difference of the residues at D = 0 and D = +-1 at one input, read before
-the next stage samples, and the capacitors alone give its spread (clockpipe
-design notes, section 7.4). The model takes these spreads as typed-in
-constants. The earlier 0.228 and 0.286 %, read at the next stage's
-sampling edge, overstated the ratio error four times.
+a stage-1 transition by at most 0.25 LSB. The ratio is the forced-decision
+step over the VREFP - VREFN read by the same conversions, so that the
+reference's own error is kept apart, and the capacitors alone give its
+spread (clockpipe design notes, section 7.4). In place, with the
+comparators on stage 1's input and on its outputs, the stage-1 offset
+sigma read 4.4 to 4.8 mV, against 3.07 mV for the MDAC alone; a control
+run without the comparators read 3.11 mV on other draws, and with 20 draws
+neither run separates the comparators' share from chance (design notes
+10.6).
 
 The worst in-place trip-point run under mismatch drives each comparator
 from a 50 Ohm source, as the first trip-point bench did, so it gives the
@@ -637,19 +775,37 @@ The rows and parts below stand in signoff/pending with their best figures.
        0.530 and 0.778 ns at ss_cold). The MDAC's lead is the sampling
        network's lag behind the input, which a strobe taken from P1E cannot
        match, and the comparators' kick-cancelling devices moved their
-       instant 0.05 to 0.1 ns later. The model takes the measured skew and
-       meets SNDR with it.
-   * - model spreads drawn in the same run (m)
-     - not built
-     - typed-in spreads: comparator 6.40 mV, Cs/Cf 0.0556 and 0.0785 %
-     - the next piece of work on the model (design notes 10.5)
+       instant 0.05 to 0.1 ns later. The model takes the measured skew, and
+       at the measured terms its SNDR reads 49.57 to 49.69 dB with it.
+   * - sndr (m)
+     - at least 46 dB
+     - 42.03 dB at ff_hot to 42.85 dB at ss_hot, worst 3-sigma corner
+       (section 5)
+     - no attempt yet. Where the stage-1 offset and the offsets of stages
+       2 to 6 sit at 3 sigma with one sign they add to about 25 mV at the
+       input, and the sine at 0.99 of full scale clips; with opposite signs
+       the corners read 49.3 to 49.6 dB. It follows the two offset rows
+       below (design notes 10.6). The stretch row sfdr reads 50.3 to
+       51.9 dB by the same clipping.
+   * - stage-1 MDAC offset (x)
+     - within 10 mV
+     - +13.81 to +15.10 mV at mean +-3 sigma (section 5)
+     - no design attempt yet; 4.4 to 4.8 mV sigma at the input in place,
+       against 3.07 mV for the MDAC alone (design notes 10.6). Next: a
+       larger stage-1 OTA input pair in the drawn core.
    * - half-stage MDAC offset (s)
      - within 10 mV
-     - -11.8 to +13.6 mV
-     - 4.2 mV sigma of half-OTA offset at its input, one attempt recorded
-       (design notes 7.2)
+     - -11.66 to -12.63 mV at mean +-3 sigma (section 5)
+     - 3.6 to 3.9 mV sigma of half-OTA offset at its input, one attempt
+       recorded (design notes 7.2)
+   * - model terms of settling, memory and swing (m)
+     - not built
+     - settle term back-solved, +1.23e-4 at tt
+     - the settle read over the amplify phase (-9.7e-6 at tt) and the
+       memory of the previous residue are printed by model_match; the model
+       takes neither and holds one OTA gain (design review, finding R17)
 
-The offset row is the project's own budget under the specification's rows.
+The offset rows are the project's own budget under the specification's rows.
 CI also takes longer than the 30 minutes it aims at (README, section 2).
 
 11 Curves
@@ -657,7 +813,8 @@ CI also takes longer than the 30 minutes it aims at (README, section 2).
 
 The curves below are drawn by scripts/plots.py (`make plots`) from the
 typical-corner run folders of the `.ci/run` on a clean clone of 2026-12-23
-(commit b4a7ccb).
+(commit b4a7ccb), except the linearity and spectrum curves, which come from
+the model bench's run at tt of 2026-12-24 (signoff sim).
 
 .. figure:: residue_transfer.png
 
@@ -671,8 +828,8 @@ typical-corner run folders of the `.ci/run` on a clean clone of 2026-12-23
 
 .. figure:: linearity.png
 
-   DNL and INL of the model's histogram at tt, comparators at their
-   in-place error plus 3 sigma, worst of the eight ratio draws (m).
+   DNL and INL of the model's exact code widths at tt, at the 3-sigma
+   corner of the measured spreads with the worst DNL (m).
 
 .. figure:: spectrum.png
 

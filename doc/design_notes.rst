@@ -1176,3 +1176,225 @@ sign-off run, 6.40 mV. With them the same eight seeded draws read DNL
 clean-clone `.ci/run` of commit ca8afea). The spreads are still typed in, and DNL and INL are still the
 worst of eight draws rather than the 3-sigma corners of spreads drawn in
 the same run (signoff/pending, model_spreads_same_run).
+
+10.6 Spreads drawn in the same run, and the rows at 3 sigma
+-----------------------------------------------------------
+
+The model bench now draws its own mismatch at every corner, with fixed
+seeds (measure/model.py). The forced-decision deck (benches/forced_pairs.sp)
+holds stage 1 extracted, driven through 50 Ohm with its two comparators on
+the input, and the half stage driven by stage 1 and loaded by stage 3, with
+both stages' decisions forced. It runs once at nominal, for the model's
+terms, and once for each of 20 seeds (bench seed + 1 to + 20), each about
+43 s on one thread at tt. One deck of 24 comparators (benches/comparator_draws.sp,
+seeded with the bench seed) bisects all 24 trip points at once, 11 halvings
+of 0.1 to 0.3 V, in about 3 minutes. The ratio is the forced-decision step
+over the VREFP - VREFN that the same conversions read, so a reference error
+is not taken for a ratio error (finding R17); the model takes that
+reference as its Vref.
+
+The comparator deck failed twice before it ran. Its block is repeated by
+renaming the nodes that end in _0, and the first names (inn_0_b) kept their
+_0 in the middle, so every copy shared one node and the matrix was
+singular; the nodes are now named inna_0, innb_0 and so on, with _0 last.
+Then 13 halvings of 30 comparators at a 20 ps step took more than 12
+CPU-minutes; at a 0.1 ns step and 11 halvings (0.1 mV) 24 comparators take
+3 minutes. At tt (signoff sim of the model bench, 2026-12-24) their sigma
+read 6.57 mV, against 6.15 mV from another seed of the same deck and
+6.40 mV from the 30 samples of the comparator_offset bench. The deck's own
+mean, -12 mV, is that of its 150 Ohm drive and preset, and the model takes
+only its sigma: the systematic error is the in-place trip point.
+
+The model bench's tt run read, over the 20 draws:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - stage 1
+     - half stage
+   * - effective Cs/Cf sigma (%)
+     - 0.0447
+     - 0.0715
+   * - offset at the input, mean (mV)
+     - +0.618
+     - -0.929
+   * - offset at the input, sigma (mV)
+     - 4.604
+     - 3.715
+   * - offset, mean +-3 sigma further from zero (mV)
+     - +14.43
+     - -12.07
+
+The ratio sigmas agree with the 30 samples of the schematic run outside CI
+(0.0556 and 0.0785 %). The stage-1 offset sigma does not: 4.60 mV against
+3.07 mV there. A control run of the same deck without the four
+comparators, 20 seeds (scratch copy, signoff sim at tt, 2026-12-24), read
+3.11 mV for stage 1 and 4.65 mV for the half stage; its draws are not the
+same as the bench's, since the comparators' devices take their share of
+the random sequence. With 20 draws one standard error of a sigma is about
+16 %, so neither run separates the comparators' share from chance. The
+row mdac_offset_mismatch reads the 14.43 mV of the bench as its figure and
+is listed in signoff/pending.
+
+DNL, INL, SNDR and SFDR are judged at the 32 corners of five factors at
++-3 sigma: the stage-1 ratio, the stage-2 ratio, the ratios of stages 3 to
+6 together, the stage-1 offset and the offsets of stages 2 to 6 together,
+with every comparator at its in-place error and 3 sigma further along it.
+DNL and INL come from the exact code widths of the model's static transfer
+(tb/model_widths_tb.sv), SNDR and SFDR from the 4096-point sine at 0.99 of
+full scale. At tt the worst DNL was 0.280 LSB, INL 0.202 LSB, SNDR
+42.39 dB and SFDR 51.05 dB. Every corner whose two offset factors share a
+sign read SNDR 42.4 to 42.9 dB and SFDR 51.0 to 52.8 dB, and every corner
+whose offsets have opposite signs 49.4 to 49.6 dB and 67.5 to 69.9 dB; the
+other three sign-off corners read alike (42.0 to 43.2 dB and 49.3 to
+49.6 dB).
+The offsets add at the input: 3 x 4.60 mV of stage 1 and 3 x 3.72 mV of
+each later stage at half the weight of the one before make about 25 mV,
+four LSB, and the sine at 0.99 of full scale (792 mV) then clips. The sndr
+row is listed in signoff/pending with that figure. A seeded Monte Carlo of
+1000 draws from the same spreads gave DNL 0.053 +- 0.023 LSB and INL
+0.052 +- 0.018 LSB, mean + 3 sigma 0.122 and 0.105 LSB.
+
+The model bench at each corner (signoff sim, 2026-12-24, one corner at a
+time or three side by side) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - stage-1 Cs/Cf sigma (%)
+     - 0.0447
+     - 0.0430
+     - 0.0445
+     - 0.0452
+   * - half-stage Cs/Cf sigma (%)
+     - 0.0715
+     - 0.0703
+     - 0.0710
+     - 0.0723
+   * - stage-1 offset, mean +-3 sigma (mV)
+     - +14.43
+     - +14.30
+     - +13.81
+     - +15.10
+   * - half-stage offset, mean +-3 sigma (mV)
+     - -12.07
+     - -12.63
+     - -11.66
+     - -12.16
+   * - comparator offset sigma, 24 comparators (mV)
+     - 6.57
+     - 6.84
+     - 6.85
+     - 6.33
+   * - DNL, worst 3-sigma corner (LSB)
+     - 0.280
+     - 0.300
+     - 0.285
+     - 0.300
+   * - INL, worst 3-sigma corner (LSB)
+     - 0.202
+     - 0.232
+     - 0.208
+     - 0.233
+   * - SNDR, worst 3-sigma corner (dB)
+     - 42.39
+     - 42.20
+     - 42.85
+     - 42.03
+   * - SFDR, worst 3-sigma corner (dB)
+     - 51.05
+     - 50.67
+     - 51.91
+     - 50.34
+   * - DNL, Monte Carlo mean + 3 sigma (LSB)
+     - 0.122
+     - 0.135
+     - 0.125
+     - 0.138
+   * - INL, Monte Carlo mean + 3 sigma (LSB)
+     - 0.105
+     - 0.133
+     - 0.108
+     - 0.126
+
+Each corner's run took 13 to 16 minutes of wall time, with other runs on
+the machine, and 39 to 46 CPU-minutes; the 21 forced-decision runs take
+about 15 of them (43 s each at tt) and the comparator deck 3.
+
+The first whole run stopped at the code widths: the width bench returns
+one row a set, and the model passed it one row at a time to a reader that
+wants all rows. It now passes all rows, and a test runs three sets through
+the bench.
+
+10.7 The model follows a resized capacitor
+------------------------------------------
+
+A copy of the sources with tests/faults/half_feedback_size.patch applied
+(the Cf unit of each side of the half stage drawn 5.92 um long instead of
+6.92 um) ran the whole model bench at tt (signoff sim, 2026-12-24). Against
+the unpatched run of the same day, with the same seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - as designed
+     - Cf resized
+   * - half-stage Cs/Cf at nominal
+     - 1.00017
+     - 1.16495
+   * - half-stage effective Cs/Cf sigma (%)
+     - 0.0715
+     - 0.0758
+   * - half-stage offset sigma at the input (mV)
+     - 3.715
+     - 3.775
+   * - stage-1 effective Cs/Cf sigma (%)
+     - 0.0447
+     - 0.0447
+   * - DNL, worst 3-sigma corner (LSB)
+     - 0.280
+     - 1.044
+   * - INL, worst 3-sigma corner (LSB)
+     - 0.202
+     - 3.298
+   * - DNL, Monte Carlo mean + 3 sigma (LSB)
+     - 0.122
+     - 1.937
+
+The smaller Cf draws a larger mismatch, as the kit scales it with one over
+the square root of the area, and the printed spread rose by 6 %; the ratio
+itself moved by 16.5 %, and DNL and INL with it. The same patch is the
+planted fault of the dnl_typical row in CI.
+
+10.8 The model match on the model's own terms
+---------------------------------------------
+
+model_match used to fit its own stage-1 terms to eight residue inputs,
+taking the nominal 0.8 V for Vref; the model bench no longer runs that fit.
+It now runs the forced-decision deck once and gives the model the model
+bench's own stage-1 terms, Vref included, so that the row judges the
+parameters that the linearity rows use. Over the 33 inputs and the six
+inputs at and next to +-Vref/4 (+-0.199, +-0.200 and +-0.201 V, finding
+R3) the largest difference read 0.292, 0.200, 0.257 and 0.109 mV at tt,
+ss_cold, ss_hot and ff_hot (signoff sim of model_match, 2026-12-24),
+against 0.054 to 0.091 mV with the old fit; at every corner the
+transistors' D and the model's own D agreed at all six threshold inputs.
+
+The bench also reads the settle and the memory of the previous residue
+over the amplify phases of its 33-input run (measure/settling.py). At tt
+the stage-1 settle read -9.7e-6 +- 3.1e-6 and the memory -2.4e-6 +-
+1.3e-5, where the term that the model takes, the rest of the gain factor
+after the OTA gain, reads +1.23e-4; at ss_cold and ff_hot the settle read
+-4.9e-6 and -2.2e-5 against -2.75e-4 and -4.8e-5. The model's settle term
+is therefore not settling, and it stays in signoff/pending. At ss_hot one
+stage-1 tail still creeps 0.045 mV over the last 23 ns of its phase with a
+51 ns time constant; the reader cannot fit it, and the bench prints that
+instead of the two terms. The first run stopped the whole bench on it; no
+figure takes the two terms, so the bench now prints the reason.

@@ -53,7 +53,10 @@ tt, ss_cold, ss_hot and ff_hot.
      - residue (33 inputs, including +-0.2 V); tests/test_residue.py.
        model_match prints Vin, the transistor stage's D, both residues and
        their difference at the same 33 inputs, and the model takes that D.
-       Inputs at +-0.200 V +-1 mV were not run.
+       model_match also runs +-0.199 and +-0.201 V and prints, for these
+       and for +-0.200 V, Vin, the transistors' D, the D of the model's
+       own ideal thresholds and the residue difference (signoff sim at tt,
+       2026-12-24: both D agree at all six, differences within 0.011 mV).
    * - R4
      - The bias current is fixed, so gm falls by about 0.7 from cold to hot,
        and settling is worst at ss, 1.7 V, 85 C with high capacitance.
@@ -255,7 +258,7 @@ continue those of the plan.
 The built specification was read again from its cells, layout script,
 extraction, model and benches, with a clean-clone CI run and converter runs
 on transistors beside it. The tags continue. Rows that a later piece of
-work repairs say so in their last column, and nothing of them is built yet.
+work repairs say so in their last column, with the runs of what is built.
 
 .. list-table::
    :header-rows: 1
@@ -275,14 +278,26 @@ work repairs say so in their last column, and nothing of them is built yet.
      - linearity rows not shown at 3 sigma
      - Judge DNL, INL, SNDR and SFDR at the +-3 sigma corners of each spread,
        stage 1 and stage 2 apart, beside a seeded Monte Carlo.
-     - Not built. It is the next repair, on the spread that R18 to R21
-       leave.
+     - Built. The model bench judges the four rows at the 32 corners of
+       five factors (stage-1 ratio, stage-2 ratio, stages 3 to 6 ratio,
+       stage-1 offset, offsets of stages 2 to 6) at +-3 sigma, every
+       comparator at its in-place error and 3 sigma further, prints every
+       corner and the worst, and prints mean + 3 sigma of DNL and INL over
+       a seeded Monte Carlo of 1000 draws. Runs: signoff sim of the model
+       bench at each corner, 2026-12-24 (design notes 10.6). DNL and INL
+       are met; sndr misses at the corners where the offsets share a sign
+       and is listed in signoff/pending.
    * - R16
      - The model's comparator and ratio spreads are constants typed in from
        runs outside CI, and the MDAC offset spread never reaches the model.
      - model blind to a resize
      - The model bench draws its own mismatch in the same run on short decks.
-     - Not built, with R15.
+     - Built. 20 seeded draws of the forced-decision deck (ratio and offset
+       of stage 1 and the half stage, in place) and one seeded deck of 24
+       comparators at every corner; the four mismatch rows read the
+       printed spreads in CI. The planted fault half_feedback_size (one Cf
+       unit of each side of the half stage shortened) must fail dnl_typical
+       in CI; its recorded model run at tt is in design notes 10.7.
    * - R17
      - The settling term is back-solved and reads negative at tt, the ratio
        takes a reference error for a ratio error, and the OTA gain is one
@@ -290,8 +305,14 @@ work repairs say so in their last column, and nothing of them is built yet.
      - model terms misnamed
      - Ratio from a forced-decision or charge measurement with the reference
        apart, settling from the time-domain residue, gain against swing.
-     - Not built, with R15. The forced-decision ratio of R18 is the
-       measurement that it will take.
+     - Partly built. The ratio is the forced-decision step over the
+       VREFP - VREFN read by the same conversions, and the model takes that
+       reference. model_match judges the model bench's own stage-1 terms
+       (0.292 mV at tt, signoff sim of 2026-12-24) and prints the settle
+       and the memory read over the amplify phase for stages 1 and 2. The
+       model's settle term is still the rest of the gain factor, and it has
+       no memory term and one OTA gain: listed in signoff/pending as
+       model_terms_settle_memory_swing.
    * - R18
      - The mismatch ratio was the slope of three points (two in the half
        stage) read at the midpoint of the next stage's sampling edge, where

@@ -67,10 +67,10 @@ class Fit:
 
 
 # ------------------------------------------------------------------ conversions
-def conversions(table, stage, first, count, before):
+def conversions(table, stage, first, count, before, stages=STAGES):
     """count conversions of one stage whose input is held at or after first,
     each read before seconds ahead of the next stage's sampling edge."""
-    names = STAGES[stage]
+    names = stages[stage]
     level, time, vin, vout, input_edges, output_edges = stage_waves(
         table, names["inputs"], names["outputs"], names["input_strobe"], names["output_strobe"])
     reference = table["v(vrefp)"] - table["v(vrefn)"]

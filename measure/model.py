@@ -4,25 +4,30 @@
 """Linearity and spectrum of the real-number pipeline model at one corner.
 
 Every parameter comes from block simulations that this bench runs at the
-corner it is given: the stage-1 and half-stage residue at eight inputs
-(capacitor ratio, closed-loop gain and offset), the OTA DC gain of both loops,
-the in-place trip points of all comparators, the stage-1 aperture skew, and
-the sampled noise from .noise. The spreads of the mismatch runs are given on
-the command line. The model (rtl/clockpipe_model.sv) then runs in Icarus
-with the correction logic.
+corner it is given: the stage-1 and half-stage residues at forced decisions
+(capacitor ratio, closed-loop gain factor, offset and the reference they
+see), the OTA DC gain of both loops, the in-place trip points of all
+comparators, the stage-1 aperture skew, and the sampled noise from .noise.
+The spreads come from seeded mismatch draws in the same run: the
+forced-decision deck once a draw, and one deck of many comparators. The
+model (rtl/clockpipe_model.sv) then runs in Icarus with the correction
+logic, and DNL, INL, SNDR and SFDR are judged at every 3-sigma corner of
+the spreads.
 """
 
 import argparse
 import contextlib
 import io
+import itertools
 import math
 import pathlib
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import aperture, codes, residue, trip_points
+from . import aperture, codes, model_widths, residue, spreads, trip_points
 from .loop import measure_point
 from .simulate import ROOT, check_supply, environment, printed, run_all
 from .waveform import MeasureError, read_table
@@ -31,21 +36,27 @@ VREF = 0.8
 LSB = 1.6 / 256
 BOLTZMANN = 1.380649e-23
 
-# ------------------------------------------------------------------ parameter run
-# Stage-1 inputs of the residue run, off the 50 mV grid of the residue and
-# model_match benches and at least 50 mV from any threshold of stage 1 or 2.
-# They give stage 1 and stage 2 two inputs at D = -1 and +1 and four at D = 0.
-PARAMETER_INPUTS = (-0.675, 0.375, -0.075, 0.625, -0.325, 0.125, -0.125, 0.075)
+# ------------------------------------------------------------------ short residue decks
+# lead-in cycles of residue_deck, which model_match uses for its inputs at
+# the stage-1 thresholds
 LEAD_IN = 3
 
 # ------------------------------------------------------------------ model runs
-RAMP_PER_CODE = 80
-RAMP_OVERRANGE = 1.03
 SINE_SAMPLES = 4096
 SINE_CYCLES = 2039
 SINE_AMPLITUDE = 0.99 * VREF
 SAMPLE_RATE = 10e6
-DRAWS = 8
+
+# ------------------------------------------------------------------ mismatch draws
+# One forced-decision run a draw and one run of many comparators, all seeded
+# from the bench's seed, so every corner sees the same draws. 20 draws give
+# a sigma within about 16 % (one standard error).
+MDAC_DRAWS = 20
+COMPARATOR_DRAWS = 24
+MONTE_CARLO = 1000
+WORKERS = 3
+MODEL_WORKERS = 4
+WIDTH_SPAN = 1.1 * VREF
 
 # longer records, outside CI: a sine histogram of 2^16 samples and a
 # spectrum of 2^14 points, both coherent
@@ -98,25 +109,6 @@ def residue_deck(levels):
     return text.replace(stop, f".tran 0.5n {{{LEAD_IN + len(levels) + 1.3}*per}}")
 
 
-def fit_stage(points):
-    """Ratio, closed-loop gain factor and offset from (start, vin, D, vout, error) points.
-
-    vout = g ((1 + r) vin - D r Vref) + offset is linear in a = g (1 + r),
-    b = g r Vref and the offset."""
-    decisions = {point[2] for point in points}
-    if decisions != {-1, 0, 1}:
-        raise MeasureError(f"the parameter run reached D in {sorted(decisions)}, not all of -1, 0, +1")
-    vin = np.array([point[1] for point in points])
-    chosen = np.array([point[2] for point in points], dtype=float)
-    vout = np.array([point[3] for point in points])
-    matrix = np.column_stack([vin, -chosen, np.ones_like(vin)])
-    (a, b, offset), *_ = np.linalg.lstsq(matrix, vout, rcond=None)
-    if not (0 < b < a * VREF):
-        raise MeasureError(f"the residue fit gives slope {a:.4f} and DAC step {b:.4f} V, no capacitor ratio")
-    ratio = b / (a * VREF - b)
-    return ratio, a / (1 + ratio), offset
-
-
 def settle_error(gain_factor, ratio, gain_db, parasitic=0.0):
     """The settling error that, with the OTA's DC gain, gives the fitted gain factor."""
     gain = 10 ** (gain_db / 20)
@@ -143,23 +135,66 @@ def lowest_gain_db(folder, loop):
                for point in ("balanced", "positive", "negative"))
 
 
-def block_parameters(corner_temp):
-    """Run the block decks and return the model parameters and the lines to print."""
+def draw_jobs(seed):
+    """The forced-decision deck at nominal and once a seeded draw, and one
+    seeded deck of many comparators."""
+    decks = ROOT / "benches"
+    forced = (decks / "forced_pairs.sp").read_text()
+    jobs = {"forced_pairs": {"body": forced},
+            "comparator_draws": {"body": spreads.comparator_deck((decks / "comparator_draws.sp").read_text(),
+                                                                 COMPARATOR_DRAWS), "seed": seed}}
+    for draw in range(MDAC_DRAWS):
+        jobs[f"forced_pairs_{draw}"] = {"body": forced, "seed": seed + 1 + draw}
+    return jobs
+
+
+def read_forced(folder):
+    table = read_table(folder / "forced_pairs.txt", spreads.COLUMNS)
+    check_supply(table, folder.name)
+    return spreads.forced_terms(table)
+
+
+def measured_spreads(runs, nominal):
+    """Spreads of the effective ratio and the input-referred offset of both
+    MDACs over the draws, and of the comparator offset, with the lines to print."""
+    lines, steps, offsets = [], {block: [] for block in nominal}, {block: [] for block in nominal}
+    for draw in range(MDAC_DRAWS):
+        terms = read_forced(runs[f"forced_pairs_{draw}"][0])
+        for block, term in terms.items():
+            steps[block].append(term.step)
+            offsets[block].append(term.offset_in_mv)
+        lines.append(f"mdac draw {draw}: " + ", ".join(
+            f"{block} g r {term.step:.6f} offset {term.offset_in_mv:+.3f} mV" for block, term in terms.items()))
+    comparators = spreads.comparator_offsets(runs["comparator_draws"][1], COMPARATOR_DRAWS)
+    lines.append("comparator draws: " + " ".join(f"{value:+.2f}" for value in comparators) + " mV")
+
+    found = {"comparator_mv": spreads.spread(comparators)[1], "ratio_pct": {}, "offset_mv": {}}
+    for block in nominal:
+        mean, sigma = spreads.spread(steps[block])
+        found["ratio_pct"][block] = 100 * sigma / mean
+        found["offset_mv"][block] = spreads.spread(offsets[block])
+    return found, lines
+
+
+def block_parameters(corner_temp, seed):
+    """Run the block decks and the mismatch draws, and return the model
+    parameters and the lines to print."""
     decks = ROOT / "benches"
     runs = run_all({
         "aperture": {"body": (decks / "aperture.sp").read_text()},
         "trip_points": {"body": (decks / "trip_points.sp").read_text()},
         "trip_points_half": {"body": (decks / "trip_points_half.sp").read_text()},
-        "residue": {"body": residue_deck(PARAMETER_INPUTS)},
         "ota_loop": {"body": (decks / "ota_loop.sp").read_text()},
         "half_loop": {"body": (decks / "half_loop.sp").read_text()},
         "sampling_noise": {"body": (decks / "sampling_noise.sp").read_text(), "sparse": True},
-    })
+        **draw_jobs(seed),
+    }, workers=WORKERS)
     lines = []
 
-    # stage 1 and the half stage from the residue run
-    first, second = read_residue(runs["residue"][0], len(PARAMETER_INPUTS), LEAD_IN)
-    fits = {"stage 1": fit_stage(first), "half stage": fit_stage(second)}
+    # stage 1 and the half stage at forced decisions, nominal and drawn
+    terms = read_forced(runs["forced_pairs"][0])
+    found_spreads, draw_lines = measured_spreads(runs, terms)
+    lines += draw_lines
 
     # OTA DC gain and amplify-phase noise from the loop decks
     gains, amplify_noise = {}, {}
@@ -199,9 +234,10 @@ def block_parameters(corner_temp):
                       + (sampled["half stage"] / 2) ** 2 + (amplify_noise["half stage"] / 4) ** 2)
 
     measured = {
-        "fits": fits, "gains": gains, "errors": errors, "skew": skew, "noise": noise,
+        "terms": terms, "gains": gains, "errors": errors, "skew": skew, "noise": noise,
         "sampled": sampled, "amplify": amplify_noise, "trip_worst": trip_worst,
-        "aperture_worst": aperture.skew_ns(instants),
+        "aperture_worst": aperture.skew_ns(instants), "spreads": found_spreads,
+        "vref": terms["stage 1"].vref,
     }
     return measured, lines
 
@@ -234,24 +270,49 @@ def parameter_text(stages, flash, noise, skew, vref=VREF):
     return "\n".join(lines) + "\n"
 
 
-def parameters(measured, offsets=None, ratios=None, noise=True, vref=VREF):
-    """Model parameter text; offsets adds to the threshold errors, ratios replaces the ratios."""
-    offsets = offsets or {}
+FLASH = (("low", "flash F1"), ("mid", "flash F2"), ("high", "flash F3"))
+
+
+def block_of(stage):
+    return "stage 1" if stage == 1 else "half stage"
+
+
+def stage_values(measured, shifts=None):
+    """Per stage (ratio, gain, settle, offset, threshold_high, threshold_low)
+    and the flash errors, with shifts applied: "ratio" relative by stage,
+    "offset" in V at the stage input by stage, and "comparator" in V by
+    (stage, side) and (7, flash key)."""
+    shifts = shifts or {}
+    ratio_shift, offset_shift = shifts.get("ratio", {}), shifts.get("offset", {})
+    comparator_shift = shifts.get("comparator", {})
     stages = []
     for stage in range(1, 7):
-        block = "stage 1" if stage == 1 else "half stage"
-        ratio, gain_factor, offset = measured["fits"][block]
+        block = block_of(stage)
+        term = measured["terms"][block]
         gain_db = measured["gains"][block]
-        settle = settle_error(gain_factor, ratio, gain_db)
-        if ratios:
-            ratio = ratios[stage - 1]
+        settle = settle_error(term.gain_factor, term.ratio, gain_db)
+        ratio = term.ratio * (1 + ratio_shift.get(stage, 0))
+        offset = term.offset + offset_shift.get(stage, 0) * term.gain_factor * (1 + term.ratio)
         position = trip_position(stage)
         stages.append((ratio, 10 ** (gain_db / 20), settle, offset,
-                       measured["errors"][f"{position} H"] + offsets.get((stage, "H"), 0),
-                       measured["errors"][f"{position} L"] + offsets.get((stage, "L"), 0)))
-    flash = [measured["errors"][name] + offsets.get((7, key), 0)
-             for key, name in (("low", "flash F1"), ("mid", "flash F2"), ("high", "flash F3"))]
-    return parameter_text(stages, flash, measured["noise"] if noise else 0, measured["skew"], vref)
+                       measured["errors"][f"{position} H"] + comparator_shift.get((stage, "H"), 0),
+                       measured["errors"][f"{position} L"] + comparator_shift.get((stage, "L"), 0)))
+    flash = [measured["errors"][name] + comparator_shift.get((7, key), 0) for key, name in FLASH]
+    return stages, flash
+
+
+def parameters(measured, shifts=None, noise=True):
+    """Model parameter text at the measured terms, with shifts as in stage_values."""
+    stages, flash = stage_values(measured, shifts)
+    return parameter_text(stages, flash, measured["noise"] if noise else 0, measured["skew"], measured["vref"])
+
+
+def width_set(measured, shifts):
+    """One set row of the code-width bench."""
+    stages, flash = stage_values(measured, shifts)
+    return model_widths.set_row(ratios=[stage[0] for stage in stages], offsets=[stage[3] for stage in stages],
+                                highs=[stage[4] for stage in stages], lows=[stage[5] for stage in stages],
+                                flash=flash)
 
 
 def three_sigma_offsets(measured, sigma):
@@ -261,9 +322,43 @@ def three_sigma_offsets(measured, sigma):
         for side in ("H", "L"):
             error = measured["errors"][f"{trip_position(stage)} {side}"]
             offsets[(stage, side)] = math.copysign(3 * sigma, error)
-    for key, name in (("low", "flash F1"), ("mid", "flash F2"), ("high", "flash F3")):
+    for key, name in FLASH:
         offsets[(7, key)] = math.copysign(3 * sigma, measured["errors"][name])
     return offsets
+
+
+# The 3-sigma corners: the stage-1 ratio, the stage-2 ratio, the ratios of
+# stages 3 to 6 together, the stage-1 offset and the half-stage offsets
+# together, each at +3 or -3 sigma, with every comparator at its in-place
+# error and 3 sigma further.
+CORNER_FACTORS = ("stage 1 ratio", "stage 2 ratio", "stages 3-6 ratio", "stage 1 offset", "stages 2-6 offset")
+
+
+def corner_shifts(measured, signs):
+    found = measured["spreads"]
+    ratio_sigma = {block: found["ratio_pct"][block] / 100 for block in ("stage 1", "half stage")}
+    offset_sigma = {block: found["offset_mv"][block][1] * 1e-3 for block in ("stage 1", "half stage")}
+    first_ratio, second_ratio, rest_ratio, first_offset, rest_offset = signs
+    ratio = {1: 3 * first_ratio * ratio_sigma["stage 1"], 2: 3 * second_ratio * ratio_sigma["half stage"]}
+    ratio.update({stage: 3 * rest_ratio * ratio_sigma["half stage"] for stage in range(3, 7)})
+    offset = {1: 3 * first_offset * offset_sigma["stage 1"]}
+    offset.update({stage: 3 * rest_offset * offset_sigma["half stage"] for stage in range(2, 7)})
+    return {"ratio": ratio, "offset": offset,
+            "comparator": three_sigma_offsets(measured, found["comparator_mv"] * 1e-3)}
+
+
+def monte_carlo_shifts(measured, generator):
+    """One draw of every ratio, offset and comparator from the measured spreads."""
+    found = measured["spreads"]
+    ratio, offset = {}, {}
+    for stage in range(1, 7):
+        block = block_of(stage)
+        ratio[stage] = generator.normal(0, found["ratio_pct"][block] / 100)
+        offset[stage] = generator.normal(0, found["offset_mv"][block][1] * 1e-3)
+    sigma = found["comparator_mv"] * 1e-3
+    comparator = {(stage, side): generator.normal(0, sigma) for stage in range(1, 7) for side in ("H", "L")}
+    comparator.update({(7, key): generator.normal(0, sigma) for key, _ in FLASH})
+    return {"ratio": ratio, "offset": offset, "comparator": comparator}
 
 
 # ------------------------------------------------------------------ model runs
@@ -290,12 +385,6 @@ def convert(folder, label, parameter_text, vin, slope, seed):
     return found
 
 
-def ramp_inputs():
-    count = RAMP_PER_CODE * 256
-    vin = np.linspace(-RAMP_OVERRANGE * VREF, RAMP_OVERRANGE * VREF, count)
-    return vin, np.zeros_like(vin)
-
-
 def sine_inputs(samples=SINE_SAMPLES, cycles=SINE_CYCLES, amplitude=SINE_AMPLITUDE):
     index = np.arange(samples)
     phase = 2 * np.pi * cycles * index / samples
@@ -303,16 +392,75 @@ def sine_inputs(samples=SINE_SAMPLES, cycles=SINE_CYCLES, amplitude=SINE_AMPLITU
     return amplitude * np.sin(phase), amplitude * 2 * np.pi * frequency * np.cos(phase)
 
 
-def long_figures(measured, options, folder):
-    """A sine histogram over 2^16 samples, comparators at 3 sigma and the
-    measured ratios, and a 2^14-point spectrum, each printed as it came."""
-    offsets = three_sigma_offsets(measured, options.comparator_sigma_mv * 1e-3)
+def sine_spectrum(folder, label, text, seed, samples=SINE_SAMPLES, cycles=SINE_CYCLES):
+    vin, slope = sine_inputs(samples, cycles)
+    return codes.spectrum(convert(folder, label, text, vin, slope, seed), cycles)
+
+
+def corner_label(signs):
+    return ", ".join(f"{name} {'+' if sign > 0 else '-'}3s" for name, sign in zip(CORNER_FACTORS, signs))
+
+
+def widths_linearity(measured, folder, label, shifts):
+    """Linearity from the exact code widths of the static transfer, one a set of shifts."""
+    sets = [width_set(measured, shift) for shift in shifts]
+    widths = model_widths.code_widths(folder, label, parameters(measured, noise=False), sets,
+                                      -WIDTH_SPAN, WIDTH_SPAN, runs=MODEL_WORKERS)
+    return model_widths.linearity(widths)
+
+
+def corner_figures(measured, options, folder):
+    """DNL, INL, SNDR and SFDR at every 3-sigma corner, the worst of each, and the lines to print."""
+    corners = list(itertools.product((1, -1), repeat=len(CORNER_FACTORS)))
+    shifts = [corner_shifts(measured, signs) for signs in corners]
+    linearity = widths_linearity(measured, folder, "corners", shifts)
+    with ThreadPoolExecutor(max_workers=MODEL_WORKERS) as pool:
+        spectra = list(pool.map(
+            lambda item: sine_spectrum(folder, f"sine_corner{item[0]}", parameters(measured, item[1]), options.seed),
+            enumerate(shifts)))
+
+    lines = []
+    for index, (signs, found, spectrum) in enumerate(zip(corners, linearity, spectra)):
+        lines.append(f"corner {index:2d} ({corner_label(signs)}): DNL {found.dnl_signed:+.3f} LSB at code "
+                     f"{found.dnl_code}, INL {found.inl_signed:+.3f} LSB at code {found.inl_code}, "
+                     f"SNDR {spectrum.sndr_db:.2f} dB, SFDR {spectrum.sfdr_db:.2f} dB"
+                     + (f", missing codes {found.missing}" if found.missing else ""))
+    worst = {
+        "dnl": max(range(len(corners)), key=lambda index: linearity[index].dnl_lsb),
+        "inl": max(range(len(corners)), key=lambda index: linearity[index].inl_lsb),
+        "sndr": min(range(len(corners)), key=lambda index: spectra[index].sndr_db),
+        "sfdr": min(range(len(corners)), key=lambda index: spectra[index].sfdr_db),
+    }
+    for name, index in worst.items():
+        lines.append(f"worst {name.upper()} at corner {index} ({corner_label(corners[index])})")
+    figures = {"dnl_lsb": linearity[worst["dnl"]].dnl_lsb, "inl_lsb": linearity[worst["inl"]].inl_lsb,
+               "sndr_db": spectra[worst["sndr"]].sndr_db, "sfdr_db": spectra[worst["sfdr"]].sfdr_db}
+    return figures, shifts[worst["dnl"]], lines
+
+
+def monte_carlo_figures(measured, options, folder):
+    """Mean + 3 sigma of DNL and INL over seeded draws from the measured spreads."""
+    generator = np.random.default_rng(options.seed)
+    shifts = [monte_carlo_shifts(measured, generator) for _ in range(MONTE_CARLO)]
+    linearity = widths_linearity(measured, folder, "monte_carlo", shifts)
+    dnl = np.array([found.dnl_lsb for found in linearity])
+    inl = np.array([found.inl_lsb for found in linearity])
+    lines = [f"Monte Carlo, {MONTE_CARLO} draws of seed {options.seed}: DNL mean {dnl.mean():.4f} sigma "
+             f"{dnl.std(ddof=1):.4f} largest {dnl.max():.4f} LSB, INL mean {inl.mean():.4f} sigma "
+             f"{inl.std(ddof=1):.4f} largest {inl.max():.4f} LSB, "
+             f"{sum(bool(found.missing) for found in linearity)} draws with missing codes"]
+    figures = {"dnl_mc_lsb": dnl.mean() + 3 * dnl.std(ddof=1), "inl_mc_lsb": inl.mean() + 3 * inl.std(ddof=1)}
+    return figures, lines
+
+
+def long_figures(measured, options, folder, shifts):
+    """A sine histogram over 2^16 samples at the worst DNL corner, and a
+    2^14-point spectrum at the measured terms, each printed as it came."""
     vin, slope = sine_inputs(LONG_HISTOGRAM_SAMPLES, LONG_HISTOGRAM_CYCLES, LONG_HISTOGRAM_AMPLITUDE)
-    found = convert(folder, "long_histogram", parameters(measured, offsets), vin, slope, options.seed)
+    found = convert(folder, "long_histogram", parameters(measured, shifts), vin, slope, options.seed)
     histogram = codes.sine_linearity(found)
-    vin, slope = sine_inputs(LONG_SPECTRUM_SAMPLES, LONG_SPECTRUM_CYCLES)
-    found = convert(folder, "long_spectrum", parameters(measured), vin, slope, options.seed)
-    spectrum = codes.spectrum(found, LONG_SPECTRUM_CYCLES)
+    spectrum = sine_spectrum(folder, "long_spectrum", parameters(measured), options.seed,
+                             LONG_SPECTRUM_SAMPLES, LONG_SPECTRUM_CYCLES)
     return [f"dnl_sine_lsb = {histogram.dnl_lsb:.4f}", f"inl_sine_lsb = {histogram.inl_lsb:.4f}",
             f"sndr_long_db = {spectrum.sndr_db:.3f}", f"sfdr_long_db = {spectrum.sfdr_db:.3f}"]
 
@@ -320,43 +468,26 @@ def long_figures(measured, options, folder):
 def model_figures(measured, options):
     folder = pathlib.Path(environment("SIGNOFF_DIR")) / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    lines = []
+    figures, worst_shifts, lines = corner_figures(measured, options, folder)
+    monte_carlo, monte_carlo_lines = monte_carlo_figures(measured, options, folder)
+    figures.update(monte_carlo)
+    lines += monte_carlo_lines
 
-    # linearity: comparators at their in-place error plus 3 sigma, ratios drawn
-    # from the measured spreads with fixed seeds, worst over the draws
-    offsets = three_sigma_offsets(measured, options.comparator_sigma_mv * 1e-3)
-    generator = np.random.default_rng(options.seed)
-    vin, slope = ramp_inputs()
-    worst_dnl = worst_inl = None
-    for draw in range(DRAWS):
-        ratios = [measured["fits"]["stage 1"][0] * (1 + generator.normal(0, options.ratio_sigma_pct / 100))]
-        ratios += [measured["fits"]["half stage"][0] * (1 + generator.normal(0, options.half_ratio_sigma_pct / 100))
-                   for _ in range(5)]
-        text = parameters(measured, offsets, ratios)
-        found = convert(folder, f"ramp{draw}", text, vin, slope, options.seed + draw)
-        linearity = codes.ramp_linearity(found)
-        lines.append(f"ramp draw {draw}: ratios " + " ".join(f"{ratio:.5f}" for ratio in ratios)
-                     + f", DNL {linearity.dnl_signed:+.3f} LSB at code {linearity.dnl_code},"
-                     f" INL {linearity.inl_signed:+.3f} LSB at code {linearity.inl_code}"
-                     + (f", missing codes {linearity.missing}" if linearity.missing else ""))
-        worst_dnl = max(worst_dnl or 0, linearity.dnl_lsb)
-        worst_inl = max(worst_inl or 0, linearity.inl_lsb)
-
-    # spectrum near Nyquist at the measured means, with and without the noise estimate
-    vin, slope = sine_inputs()
-    spectra = {}
+    # spectrum near Nyquist at the measured terms, with and without the noise estimate
     for label, noise in (("sine", True), ("sine_noiseless", False)):
-        found = convert(folder, label, parameters(measured, noise=noise), vin, slope, options.seed)
-        spectra[label] = codes.spectrum(found, SINE_CYCLES)
+        spectrum = sine_spectrum(folder, label, parameters(measured, noise=noise), options.seed)
+        lines.append(f"{label} at the measured terms: SNDR {spectrum.sndr_db:.3f} dB, SFDR {spectrum.sfdr_db:.3f} dB")
+        if not noise:
+            figures["sndr_noiseless_db"] = spectrum.sndr_db
 
     # threshold-error sweep at the corner's parameters
     (folder / "threshold.params").write_text(parameters(measured, noise=False))
     log = vvp("model_threshold_tb", folder, "+model_params=threshold.params")
-    limit = printed(log, "threshold_limit_mv")
+    figures["threshold_limit_mv"] = printed(log, "threshold_limit_mv")
     lines += [line for line in log.splitlines() if line.strip()[:1] in "-0123456789" or "error_mv" in line]
     if options.long:
-        lines += long_figures(measured, options, folder)
-    return worst_dnl, worst_inl, spectra, limit, lines
+        lines += long_figures(measured, options, folder, worst_shifts)
+    return figures, lines
 
 
 # ------------------------------------------------------------------ main
@@ -364,12 +495,21 @@ def report(measured, lines):
     for line in lines:
         print(line)
     for block in ("stage 1", "half stage"):
-        ratio, gain_factor, offset = measured["fits"][block]
-        settle = settle_error(gain_factor, ratio, measured["gains"][block])
-        print(f"{block}: Cs/Cf {ratio:.5f}, closed-loop gain factor {gain_factor:.6f}, OTA gain "
-              f"{measured['gains'][block]:.2f} dB, settling error {settle:+.3e}, output offset {offset * 1e3:+.3f} mV, "
-              f"sampled noise {measured['sampled'][block] * 1e6:.1f} uV, amplify-phase output noise "
-              f"{measured['amplify'][block] * 1e6:.1f} uV")
+        term = measured["terms"][block]
+        settle = settle_error(term.gain_factor, term.ratio, measured["gains"][block])
+        print(f"{block}: Cs/Cf {term.ratio:.5f}, forced-decision step {term.step:.6f} of VREFP - VREFN "
+              f"{term.vref:.6f} V, closed-loop gain factor {term.gain_factor:.6f}, OTA gain "
+              f"{measured['gains'][block]:.2f} dB, settling error {settle:+.3e}, output offset "
+              f"{term.offset * 1e3:+.3f} mV, sampled noise {measured['sampled'][block] * 1e6:.1f} uV, "
+              f"amplify-phase output noise {measured['amplify'][block] * 1e6:.1f} uV")
+    found = measured["spreads"]
+    for block, prefix in (("stage 1", ""), ("half stage", "half_")):
+        mean, sigma = found["offset_mv"][block]
+        print(f"{block} over {MDAC_DRAWS} draws: g r sigma {found['ratio_pct'][block]:.4f} %, "
+              f"input-referred offset mean {mean:+.3f} mV sigma {sigma:.3f} mV")
+        print(f"{prefix}ratio_sigma_pct = {found['ratio_pct'][block]:.5f}")
+        print(f"{prefix}offset_3sigma_mv = {spreads.worst_at_three_sigma(mean, sigma):.3f}")
+    print(f"comparator_sigma_mv = {found['comparator_mv']:.3f}")
     print(f"aperture skew used {measured['skew'] * 1e9:+.4f} ns")
     print(f"trip_error_mv = {measured['trip_worst']:.3f}")
     print(f"aperture_skew_ns = {measured['aperture_worst']:.4f}")
@@ -379,30 +519,21 @@ def report(measured, lines):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--comparator-sigma-mv", type=float, required=True,
-                        help="comparator offset sigma of the mismatch run")
-    parser.add_argument("--ratio-sigma-pct", type=float, required=True,
-                        help="stage-1 effective Cs/Cf sigma of the mismatch run")
-    parser.add_argument("--half-ratio-sigma-pct", type=float, required=True,
-                        help="half-stage effective Cs/Cf sigma of the mismatch run")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--long", action="store_true", help="also the longer records, outside CI")
     options = parser.parse_args(arguments)
     try:
         temperature = float(environment("SIGNOFF_TEMP"))
-        measured, lines = block_parameters(temperature)
+        measured, lines = block_parameters(temperature, options.seed)
         report(measured, lines)
-        dnl, inl, spectra, limit, model_lines = model_figures(measured, options)
+        figures, model_lines = model_figures(measured, options)
     except MeasureError as error:
         sys.exit(f"model: {error}")
     for line in model_lines:
         print(line)
-    print(f"sndr_noiseless_db = {spectra['sine_noiseless'].sndr_db:.3f}")
-    print(f"threshold_limit_mv = {limit:.1f}")
-    print(f"dnl_lsb = {dnl:.4f}")
-    print(f"inl_lsb = {inl:.4f}")
-    print(f"sndr_db = {spectra['sine'].sndr_db:.3f}")
-    print(f"sfdr_db = {spectra['sine'].sfdr_db:.3f}")
+    for name in ("sndr_noiseless_db", "threshold_limit_mv", "dnl_lsb", "inl_lsb", "sndr_db", "sfdr_db",
+                 "dnl_mc_lsb", "inl_mc_lsb"):
+        print(f"{name} = {figures[name]:.4f}")
 
 
 if __name__ == "__main__":

@@ -54,10 +54,12 @@ def header_text(sparse=False):
     return text
 
 
-def deck_text(body, header, netlist):
+def deck_text(body, header, netlist, seed=None):
     """A runnable deck: the body with the cells and then the header placed
     ahead of its control block, so that the header's .param lines (the
-    corner's supply among them) come after the deck's own defaults and win."""
+    corner's supply among them) come after the deck's own defaults and win.
+    With a seed, the kit's mismatch is drawn from it: the first seed option
+    wins, so it goes ahead of the header, and the mismatch switch after it."""
     lines = body.splitlines()
     if not lines or not lines[0].strip() or lines[0].startswith(("*", ".")):
         raise MeasureError("a deck must begin with its title line")
@@ -66,16 +68,19 @@ def deck_text(body, header, netlist):
         at = ("\n" + rest).lower().find(marker)
         if at >= 0:
             at = max(at - 1, 0)
-            return f"{lines[0]}\n{rest[:at]}\n.include {netlist}\n{header}\n{rest[at:]}\n"
+            if seed is None:
+                return f"{lines[0]}\n{rest[:at]}\n.include {netlist}\n{header}\n{rest[at:]}\n"
+            return (f"{lines[0]}\n{rest[:at]}\n.option seed={int(seed)}\n.include {netlist}\n{header}\n"
+                    f".param MC_MM_SWITCH=1\n{rest[at:]}\n")
     raise MeasureError("a deck must hold a .control block or an .end line")
 
 
-def run(name, body, sparse=False, netlist=None):
+def run(name, body, sparse=False, netlist=None, seed=None):
     """Run one deck in $SIGNOFF_DIR/name and return (folder, log text); netlist
-    stands in for $SIGNOFF_NETLIST when given."""
+    stands in for $SIGNOFF_NETLIST when given, and a seed draws mismatch."""
     folder = pathlib.Path(environment("SIGNOFF_DIR")) / name
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck_text(body, header_text(sparse), netlist or environment("SIGNOFF_NETLIST"))
+    text = deck_text(body, header_text(sparse), netlist or environment("SIGNOFF_NETLIST"), seed)
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,

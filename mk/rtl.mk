@@ -13,7 +13,7 @@ RTL_SOURCES := $(RTL_DIR)/clockpipe_correction.sv \
 MODEL_SOURCES := $(RTL_DIR)/clockpipe_model_pkg.sv \
                  $(RTL_DIR)/clockpipe_model.sv
 
-DRIVERS := model_codes_tb model_residue_tb model_threshold_tb logic_bench logic_reset
+DRIVERS := model_codes_tb model_residue_tb model_threshold_tb model_widths_tb logic_bench logic_reset
 
 .PHONY: rtl logic_bench logic_reset
 rtl: $(RTL_OUT)/clockpipe_correction_cosim.vvp $(DRIVERS:%=$(RTL_OUT)/%.vvp)
@@ -27,7 +27,8 @@ $(RTL_OUT)/model_codes_tb.vvp $(RTL_OUT)/logic_bench.vvp: $(RTL_OUT)/%.vvp: \
         $(MODEL_SOURCES) $(RTL_DIR)/clockpipe_correction.sv tb/%.sv | $(RTL_OUT)
 	$(IVERILOG) -g2012 -Wall -s $* -o $@ $^
 
-$(RTL_OUT)/model_residue_tb.vvp $(RTL_OUT)/model_threshold_tb.vvp: $(RTL_OUT)/%.vvp: \
+$(RTL_OUT)/model_residue_tb.vvp $(RTL_OUT)/model_threshold_tb.vvp $(RTL_OUT)/model_widths_tb.vvp: \
+        $(RTL_OUT)/%.vvp: \
         $(RTL_DIR)/clockpipe_model_pkg.sv tb/%.sv | $(RTL_OUT)
 	$(IVERILOG) -g2012 -Wall -s $* -o $@ $^
 

@@ -22,8 +22,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import codes, loop, residue  # noqa: E402
-from measure.model import SINE_CYCLES  # noqa: E402
+from measure import codes, loop, model_widths, residue  # noqa: E402
+from measure.model import CORNER_FACTORS, SINE_CYCLES, WIDTH_SPAN  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
 STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 100, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
@@ -66,15 +66,19 @@ def loop_gain(run, out):
 
 
 def linearity(run, out):
+    """DNL and INL of the 3-sigma corner of the spreads with the worst DNL,
+    from the code widths that the model bench wrote, in its corner order."""
     folder = run / "model" / "tt" / "model"
-    worst = None
-    for path in sorted(folder.glob("ramp*.codes")):
-        found = codes.ramp_linearity(codes.read_codes(path)[1])
-        if worst is None or found.dnl_lsb > worst[1].dnl_lsb:
-            worst = (path.stem, found)
-    if worst is None:
-        raise SystemExit(f"plots: no ramp codes in {folder}")
-    name, found = worst
+    parts = sorted(folder.glob("corners_*.widths"), key=lambda path: int(path.stem.split("_")[1]))
+    if not parts:
+        raise SystemExit(f"plots: no corner widths in {folder}")
+    widths = np.vstack([model_widths.read_widths(path, len(path.read_text().split("\n")) - 1,
+                                                 2 * WIDTH_SPAN) for path in parts])
+    if len(widths) != 2 ** len(CORNER_FACTORS):
+        raise SystemExit(f"plots: {len(widths)} corners in {folder}, {2 ** len(CORNER_FACTORS)} expected")
+    found = model_widths.linearity(widths)
+    index_worst = max(range(len(found)), key=lambda index: found[index].dnl_lsb)
+    name, found = f"corner {index_worst}", found[index_worst]
     figure, (top, bottom) = plot.subplots(2, 1, sharex=True)
     index = np.arange(codes.CODES)
     top.step(index, found.dnl, where="mid")
@@ -82,7 +86,7 @@ def linearity(run, out):
     bottom.step(index, found.inl, where="mid")
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")
-    top.set_title(f"Model histogram, tt, comparators at 3 sigma, worst ratio draw ({name})")
+    top.set_title(f"Model code widths, tt, worst of the 3-sigma corners ({name})")
     figure.tight_layout()
     figure.savefig(out / "linearity.png")
 

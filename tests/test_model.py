@@ -1,56 +1,20 @@
 # ----------------------------------------------------------------------------
 # test_model.py  model parameters, deck set-up and model match
 # ----------------------------------------------------------------------------
+import itertools
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
-from measure import model, model_match, simulate
+from measure import model, model_match, model_widths, simulate
+from measure.spreads import StageTerms
 from measure.trip_points import Trip
 from measure.waveform import MeasureError
 
 
-# ------------------------------------------------------------------ residue fit
-def points(ratio, factor, offset, inputs):
-    """(start, vin, D, vout, error) points of a stage with the model's equation."""
-    found = []
-    for index, vin in enumerate(inputs):
-        chosen = 1 if vin > 0.2 else (-1 if vin < -0.2 else 0)
-        vout = factor * ((1 + ratio) * vin - chosen * ratio * 0.8) + offset
-        found.append((index * 1e-7, vin, chosen, vout, 0.0))
-    return found
-
-
-def test_fit_gives_back_ratio_factor_and_offset():
-    ratio, factor, offset = model.fit_stage(points(1.004, 0.9993, 1.5e-3, model.PARAMETER_INPUTS))
-    assert ratio == pytest.approx(1.004, abs=1e-9)
-    assert factor == pytest.approx(0.9993, abs=1e-9)
-    assert offset == pytest.approx(1.5e-3, abs=1e-12)
-
-
-def test_fit_tells_ratio_from_gain():
-    # a ratio below 1 and a gain factor above it, both ways round
-    low = model.fit_stage(points(0.99, 1.0, 0.0, model.PARAMETER_INPUTS))
-    high = model.fit_stage(points(1.0, 0.99, 0.0, model.PARAMETER_INPUTS))
-    assert low[0] == pytest.approx(0.99) and low[1] == pytest.approx(1.0)
-    assert high[0] == pytest.approx(1.0) and high[1] == pytest.approx(0.99)
-
-
-def test_fit_needs_every_decision():
-    with pytest.raises(MeasureError, match="not all"):
-        model.fit_stage(points(1.0, 1.0, 0.0, [-0.1, 0.0, 0.1]))
-
-
-def test_parameter_inputs_reach_every_decision_of_both_stages():
-    first = {1 if vin > 0.2 else (-1 if vin < -0.2 else 0) for vin in model.PARAMETER_INPUTS}
-    residues = [2 * vin - (1 if vin > 0.2 else (-1 if vin < -0.2 else 0)) * 0.8 for vin in model.PARAMETER_INPUTS]
-    second = {1 if value > 0.2 else (-1 if value < -0.2 else 0) for value in residues}
-    assert first == second == {-1, 0, 1}
-    grid = np.round(np.arange(-0.8, 0.801, 0.05), 4)
-    assert not set(np.round(model.PARAMETER_INPUTS, 4)) & set(grid)
-
-
+# ------------------------------------------------------------------ settle term
 def test_settle_error_is_the_rest_of_the_gain_factor():
     # 80 dB and a ratio of 1: the gain alone costs 2e-4
     factor = (1 - 1e-3) / (1 + 2 / 1e4)
@@ -73,10 +37,14 @@ def measured(errors=None):
     names = ("stage 1 H", "stage 1 L", "stage 2 H", "stage 2 L", "half stage H", "half stage L",
              "flash F1", "flash F2", "flash F3")
     return {
-        "fits": {"stage 1": (1.002, 0.999, 1e-3), "half stage": (0.997, 0.998, -2e-3)},
+        "terms": {"stage 1": StageTerms(step=1.002 * 0.999, ratio=1.002, gain_factor=0.999, offset=1e-3, vref=0.79),
+                  "half stage": StageTerms(step=0.997 * 0.998, ratio=0.997, gain_factor=0.998, offset=-2e-3,
+                                           vref=0.79)},
         "gains": {"stage 1": 90.0, "half stage": 80.0},
         "errors": errors or dict(zip(names, (0.004, -0.006, 0.005, -0.001, -0.002, 0.003, 0.001, -0.001, 0.002))),
-        "skew": -0.4e-9, "noise": 2.5e-4,
+        "skew": -0.4e-9, "noise": 2.5e-4, "vref": 0.79,
+        "spreads": {"comparator_mv": 5.0, "ratio_pct": {"stage 1": 0.05, "half stage": 0.08},
+                    "offset_mv": {"stage 1": (0.2, 1.0), "half stage": (-0.3, 4.0)}},
     }
 
 
@@ -91,7 +59,7 @@ def test_three_sigma_widens_each_error_on_its_own_side():
 
 
 def test_parameter_text_holds_every_key_once():
-    text = model.parameters(measured(), model.three_sigma_offsets(measured(), 0.005))
+    text = model.parameters(measured(), {"comparator": model.three_sigma_offsets(measured(), 0.005)})
     keys = [line.split()[0] for line in text.splitlines()]
     assert len(keys) == len(set(keys)) == 3 + 6 * 7 + 3
     values = dict(line.split() for line in text.splitlines())
@@ -104,6 +72,7 @@ def test_parameter_text_holds_every_key_once():
     assert float(values["stage6.threshold_high"]) == pytest.approx(-0.017)
     assert float(values["stage1.gain"]) == pytest.approx(10 ** 4.5, rel=1e-5)
     assert float(values["aperture_skew"]) == pytest.approx(-0.4e-9)
+    assert float(values["vref"]) == pytest.approx(0.79)
     assert float(model.parameters(measured(), noise=False).split("\n")[1].split()[1]) == 0
 
 
@@ -135,10 +104,62 @@ def test_sine_is_coherent_and_its_slope_is_the_derivative():
     assert slope[0] == pytest.approx(model.SINE_AMPLITUDE * 2 * math.pi * model.SINE_CYCLES / model.SINE_SAMPLES / step)
 
 
-def test_ramp_covers_every_code_densely():
-    vin, slope = model.ramp_inputs()
-    assert vin[0] < -0.8 and vin[-1] > 0.8 and not slope.any()
-    assert len(vin) / 256 >= 64
+# ------------------------------------------------------------------ 3-sigma corners
+@pytest.mark.parametrize("signs", [(1, -1, 1, -1, 1), (-1, 1, -1, 1, -1)])
+def test_corner_shifts_take_each_spread_with_its_sign(signs):
+    shifts = model.corner_shifts(measured(), signs)
+    assert shifts["ratio"][1] == pytest.approx(signs[0] * 3 * 0.0005)
+    assert shifts["ratio"][2] == pytest.approx(signs[1] * 3 * 0.0008)
+    assert [shifts["ratio"][stage] for stage in range(3, 7)] == pytest.approx([signs[2] * 3 * 0.0008] * 4)
+    assert shifts["offset"][1] == pytest.approx(signs[3] * 3e-3)
+    assert [shifts["offset"][stage] for stage in range(2, 7)] == pytest.approx([signs[4] * 12e-3] * 5)
+    assert shifts["comparator"][(1, "H")] == pytest.approx(0.015)
+    assert shifts["comparator"][(1, "L")] == pytest.approx(-0.015)
+
+
+def test_shifts_reach_the_parameters():
+    shifts = {"ratio": {1: 0.001, 4: -0.002}, "offset": {1: 0.002, 5: -0.001}, "comparator": {(2, "L"): 0.01}}
+    stages, flash = model.stage_values(measured(), shifts)
+    assert stages[0][0] == pytest.approx(1.002 * 1.001)
+    assert stages[3][0] == pytest.approx(0.997 * 0.998)
+    assert stages[1][0] == pytest.approx(0.997)
+    assert stages[0][3] == pytest.approx(1e-3 + 0.002 * 0.999 * 2.002)
+    assert stages[4][3] == pytest.approx(-2e-3 - 0.001 * 0.998 * 1.997)
+    assert stages[1][5] == pytest.approx(-0.001 + 0.01)
+    assert flash == pytest.approx([0.001, -0.001, 0.002])
+
+
+def test_every_corner_is_taken_once():
+    assert len(model.CORNER_FACTORS) == 5
+    labels = {model.corner_label(signs) for signs in itertools.product((1, -1), repeat=5)}
+    assert len(labels) == 32
+
+
+def test_widths_linearity_gives_one_figure_a_set_and_follows_the_ratio(tmp_path, monkeypatch):
+    output = tmp_path / "model_widths_tb.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-s", "model_widths_tb", "-o", str(output),
+                            str(simulate.ROOT / "rtl" / "clockpipe_model_pkg.sv"),
+                            str(simulate.ROOT / "tb" / "model_widths_tb.sv")], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    monkeypatch.setattr(model_widths, "BINARY", output)
+    shifts = [{}, {"ratio": {1: 0.01}}, {}]
+    found = model.widths_linearity(measured(), tmp_path, "test", shifts)
+    assert len(found) == 3
+    assert found[0].dnl_lsb == pytest.approx(found[2].dnl_lsb)
+    # a 1 % stage-1 ratio error moves its transitions by 4 mV, 0.64 LSB
+    assert found[1].dnl_lsb > found[0].dnl_lsb + 0.4
+
+
+def test_monte_carlo_draws_are_seeded_and_follow_the_spreads():
+    first = model.monte_carlo_shifts(measured(), np.random.default_rng(3))
+    again = model.monte_carlo_shifts(measured(), np.random.default_rng(3))
+    assert first["ratio"] == again["ratio"] and first["comparator"] == again["comparator"]
+    generator = np.random.default_rng(5)
+    draws = [model.monte_carlo_shifts(measured(), generator) for _ in range(4000)]
+    assert np.std([draw["ratio"][1] for draw in draws]) == pytest.approx(0.0005, rel=0.05)
+    assert np.std([draw["ratio"][3] for draw in draws]) == pytest.approx(0.0008, rel=0.05)
+    assert np.std([draw["offset"][2] for draw in draws]) == pytest.approx(0.004, rel=0.05)
+    assert np.std([draw["comparator"][(7, "mid")] for draw in draws]) == pytest.approx(0.005, rel=0.05)
 
 
 # ------------------------------------------------------------------ model match
@@ -157,9 +178,12 @@ def test_largest_difference_needs_equal_lengths():
 
 
 def test_match_parameters_hold_stage_one_only():
-    values = dict(line.split() for line in model_match.stage_parameters(1.01, 0.999, 2e-3, 80).splitlines())
+    terms = StageTerms(step=1.01 * 0.999, ratio=1.01, gain_factor=0.999, offset=2e-3, vref=0.7988)
+    values = dict(line.split() for line in model_match.stage_parameters(terms, 80).splitlines())
     assert float(values["stage1.ratio"]) == pytest.approx(1.01)
     assert float(values["stage1.offset"]) == pytest.approx(2e-3)
+    # the reference that the forced-decision deck read, not the nominal 0.8 V
+    assert float(values["vref"]) == pytest.approx(0.7988)
     assert float(values["stage2.ratio"]) == 1 and float(values["stage2.settle"]) == 0
 
 

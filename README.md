@@ -73,7 +73,11 @@ The table gives the figures of that `.ci/run` (corners tt: 1.8 V, 25 C;
 ss_cold: 1.7 V, -40 C; ss_hot: 1.7 V, 85 C; ff_hot: 1.9 V, 85 C). Its
 signoff/clockpipe.toml ended in SIGNOFF OPEN with only the aperture skew
 row of signoff/pending open, and its three planted circuit and logic
-faults were caught. Residue figures are read 0.5 ns before the next stage
+faults were caught. The rows of the model bench (the m rows, the mismatch
+rows, the trip-point and aperture rows) and the model match come instead
+from that bench at each corner with its spreads drawn in its own run
+(signoff sim of 2026-12-24); with them the sndr row and the two MDAC
+offset rows miss and stand in signoff/pending. Residue figures are read 0.5 ns before the next stage
 samples (design notes 8.2), and so is convert's input. convert's 16
 inputs sit at code centres, so a right code reads an error of 0.000 and a
 wrong one at least 1 LSB (design notes 5.5).
@@ -104,12 +108,18 @@ wrong one at least 1 LSB (design notes 5.5).
 | stage-to-stage switch resistance (Ohm), s | switches | <= 1500 | 645 | 1244 | 928 | 504 |
 | shortest non-overlap gap (ns), s | clock_timing | 1.5 to 3 | 2.16 | 2.66 | 2.87 | 1.86 |
 | early-phase lead (ns), s | clock_timing | 0.3 to 0.6 | 0.433 | 0.468 | 0.563 | 0.396 |
-| DNL, comparators at 3 sigma (LSB), m | model | within 0.5 | 0.200 | 0.240 | 0.264 | 0.226 |
-| INL (LSB), m | model | within 1 | 0.180 | 0.234 | 0.179 | 0.228 |
-| SNDR near Nyquist, sampled noise estimated from .noise (dB), m | model | >= 46 | 49.68 | 49.67 | 49.66 | 49.57 |
-| SFDR near Nyquist (dB, stretch), m | model | >= 58 | 68.5 | 69.2 | 68.8 | 68.1 |
-| largest threshold error that keeps every code (mV), m | model | 180 to 220 | 195 | 195 | 195 | 190 |
-| model against the extracted stage-1 residue, 33 inputs (mV), m and x | model_match | <= 2 | 0.061 | 0.054 | 0.091 | 0.080 |
+| DNL, worst 3-sigma corner of the spreads (LSB), m | model | within 0.5 | 0.280 | 0.300 | 0.285 | 0.300 |
+| INL, worst 3-sigma corner of the spreads (LSB), m | model | within 1 | 0.202 | 0.232 | 0.208 | 0.233 |
+| SNDR near Nyquist, worst 3-sigma corner (dB), m | model | >= 46 | 42.39 | 42.20 | 42.85 | 42.03 |
+| SFDR near Nyquist, worst 3-sigma corner (dB, stretch), m | model | >= 58 | 51.05 | 50.67 | 51.91 | 50.34 |
+| SNDR at the measured terms, sampled noise estimated from .noise (dB), m | model | | 49.69 | 49.67 | 49.67 | 49.57 |
+| DNL and INL, Monte Carlo of 1000 draws, mean + 3 sigma (LSB), m | model | | 0.122, 0.105 | 0.135, 0.133 | 0.125, 0.108 | 0.138, 0.126 |
+| stage-1 effective Cs/Cf sigma, 20 draws (%), x | model | <= 0.13 | 0.0447 | 0.0430 | 0.0445 | 0.0452 |
+| half-stage effective Cs/Cf sigma, 20 draws (%), s | model | <= 0.26 | 0.0715 | 0.0703 | 0.0710 | 0.0723 |
+| stage-1 MDAC offset at its input, mean +-3 sigma (mV), x | model | +-10 | +14.43 | +14.30 | +13.81 | +15.10 |
+| half-stage MDAC offset at its input, mean +-3 sigma (mV), s | model | +-10 | -12.07 | -12.63 | -11.66 | -12.16 |
+| largest threshold error that keeps every code (mV), m | model | 180 to 220 | 195 | 195 | 190 | 190 |
+| model against the extracted stage-1 residue, 33 inputs (mV), m and x | model_match | <= 2 | 0.292 | 0.200 | 0.257 | 0.109 |
 | logic: words that differ from the ideal quantiser (of 4098) | logic_bench | 0 | 0 | | | |
 | logic: unknown output bits after reset | logic_reset | 0 | 0 | | | |
 | logic: worst setup and hold slack, slow and fast (ns) | flow | >= 0 | 18.60, 0.144 | | | |
@@ -163,38 +173,40 @@ the input, which no strobe taken from P1E can match. The kick-cancelling
 devices load the strobes and moved the comparators' instant 0.05 to 0.1 ns
 later (0.713 ns at ss_cold before). Attempts 1, 2 and 4, rerun on the
 present comparator, read 0.627, 0.530 and 0.778 ns at ss_cold. The model
-takes the measured skew and meets its SNDR row with it.
+takes the measured skew, and at the measured terms its SNDR reads 49.57 to
+49.69 dB with it.
 
 ### Mismatch
 
-The mismatch rows stand in long/mismatch.toml (`make mismatch`), on the
-schematic, at tt with 30 fixed-seed samples, outside CI. By estimate from
-their schematic runs the MDAC run would add about 30 CPU-minutes with stage
-1 extracted and the trip-point run over 100, against the 195 CPU-minutes of
-the whole CI run, which already takes its planned 30 minutes. Their unmet
-rows are listed in signoff/pending under keys of their own. The figures below are from the runs named in the last
-column.
+The model bench draws its own mismatch at every corner with fixed seeds:
+20 runs of the forced-decision deck (benches/forced_pairs.sp, stage 1
+extracted and driving the half stage, both stages' decisions forced) and
+one deck of 24 comparators (benches/comparator_draws.sp). The ratio and
+offset rows of both MDACs read the spreads that it prints, and the model
+judges DNL, INL, SNDR and SFDR at the 32 corners of those spreads at +-3
+sigma, with a seeded Monte Carlo of 1000 draws printed beside them (table
+above; design notes 10.6). The ratio is the forced-decision step over the
+VREFP - VREFN read by the same conversions. In place, the stage-1 offset
+sigma reads 4.4 to 4.8 mV at the input, so mdac_offset_mismatch misses, and
+the offsets of stage 1 and of stages 2 to 6 at 3 sigma with one sign add to
+about 25 mV at the input, where the sndr row's sine at 0.99 of full scale
+clips. Both, and the half-stage offset, stand in signoff/pending.
+
+long/mismatch.toml (`make mismatch`, outside CI) keeps the 30-sample
+schematic run of each MDAC alone and the in-place trip points under
+mismatch:
 
 | figure | limit | result | run |
 |---|---|---|---|
-| stage-1 effective Cs/Cf sigma (%) | <= 0.13 | 0.0556 | mismatch_mdac, commit cd37781 |
-| half-stage effective Cs/Cf sigma (%) | <= 0.26 | 0.0785 | mismatch_mdac, commit cd37781 |
-| stage-1 MDAC offset at its input, mean +-3 sigma (mV) | +-10 | -8.8 to +9.6 | mismatch_mdac, commit cd37781 |
-| half-stage MDAC offset at its input, mean +-3 sigma (mV) | +-10 | -11.8 to +13.6, unmet | mismatch_mdac, commit cd37781 |
+| stage-1 and half-stage effective Cs/Cf sigma, each MDAC alone (%) | <= 0.13, <= 0.26 | 0.0556, 0.0785 | mismatch_mdac, commit cd37781 |
+| stage-1 and half-stage offset, each MDAC alone, mean +-3 sigma (mV) | +-10 | -8.8 to +9.6, -11.8 to +13.6 | mismatch_mdac, commit cd37781 |
 | worst in-place trip-point error, mean + 3 sigma (mV) | <= 80 | 32.7 | mismatch_trips, before the bias and clock repairs, not repeated |
 
-mismatch_mdac forces the decisions and takes the ratio from the difference
-of the residues at D = 0 and D = +-1 at one input, read before the next
-stage samples. Run with one part's mismatch at a time (`make
-mismatch_split`), the capacitors give the whole ratio spread, and the
-transistors move it by less than 0.001 % (design notes 7.4). The earlier
-figures of 0.228 and 0.286 % came from reading the residue at the next
-stage's sampling edge. The model bench takes 0.0556 and 0.0785 % and the
-comparator sigma of the CI run as typed-in constants, which
-signoff/pending lists until the model draws its spreads in its own run
-(design notes 10.5). The half-stage offset is 4.2 mV sigma at its input
-(7.2). mismatch_trips drives each comparator from a 50 Ohm source, so it
-gives the spread of the thresholds, not their place behind an OTA.
+Run with one part's mismatch at a time (`make mismatch_split`), the
+capacitors give the whole ratio spread, and the transistors move it by
+less than 0.001 % (design notes 7.4). mismatch_trips drives each comparator
+from a 50 Ohm source, so it gives the spread of the thresholds, not their
+place behind an OTA.
 
 ### Run time
 
@@ -251,6 +263,7 @@ below.
 | `make crossings` | the block benches at the six corner crossings, outside CI, into doc/crossings_table.rst |
 | `make mismatch` | the MDAC ratio and offset and the in-place trip points with 30 mismatch samples, outside CI |
 | `make mismatch_split` | the MDAC ratio and offset run once for each part's mismatch alone (capacitors, OTA, switches) and once with all of it, outside CI |
+| `make sine` | a 64-sample coherent sine at -0.5 dBFS through the whole converter on transistors at tt and ss_hot, four runs of 16 samples each, with the ideal quantiser's and the model's figures on the same inputs; it needs the model bench's folders of the last `make signoff`, outside CI |
 | `make kick` | the stage-6 outputs and a flash comparator's inner nodes through one strobe at ss_cold (long/kick.toml), outside CI |
 
 ## 4 Repository
