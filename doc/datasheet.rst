@@ -156,7 +156,8 @@ counted from the CLKD fall half a cycle before the rise that they precede.
 The table gives the converter at tt (1.8 V, 25 C, 10 MS/s) in the
 `.ci/run` on a clean clone of 2026-12-24 (commit ca8afea), except the
 model's rows (m), which come from the model bench at tt with its spreads
-drawn in its own run (signoff sim of 2026-12-24, section 6).
+drawn in its own run, in the `.ci/run` on a clean clone of commit 181acc3
+(section 6).
 
 .. list-table::
    :header-rows: 1
@@ -225,9 +226,10 @@ Every row is judged at the four sign-off corners: tt (1.8 V, 25 C), ss_cold
 (ss, 1.7 V, -40 C, high R and C), ss_hot (ss, 1.7 V, 85 C, high R and C) and
 ff_hot (ff, 1.9 V, 85 C, low R and C). The table gives each figure of
 the `.ci/run` on a clean clone of 2026-12-24 (commit ca8afea), except the
-rows of the model bench (m, and its trip-point and aperture rows), which
-come from that bench at each corner with its spreads drawn in its own run
-(signoff sim of 2026-12-24), and the model match (same day). Residue
+rows of the model bench (m, its mismatch rows and its trip-point and
+aperture rows) and the model match, which come from the `.ci/run` on a
+clean clone of commit 181acc3 (2026-12-24), in which the model bench draws
+its spreads in its own run. Residue
 figures are read 0.5 ns before the next stage samples.
 
 .. list-table::
@@ -657,11 +659,11 @@ each MDAC alone, are the make target mismatch, outside CI.
    * - comparator offset sigma, 24 comparators (mV)
      -
      - 6.33 to 6.85
-     - model bench at the four corners, signoff sim of 2026-12-24
+     - model bench at the four corners, `.ci/run` of commit 181acc3
    * - stage-1 effective Cs/Cf sigma (%)
      - at most 0.13
      - 0.0430 to 0.0452
-     - model bench, 20 draws at each corner, signoff sim of 2026-12-24
+     - model bench, 20 draws at each corner, `.ci/run` of commit 181acc3
    * - half-stage effective Cs/Cf sigma (%)
      - at most 0.26
      - 0.0703 to 0.0723
@@ -691,12 +693,11 @@ The capacitor-ratio rows were set so that 3 sigma of the ratio error moves
 a stage-1 transition by at most 0.25 LSB. The ratio is the forced-decision
 step over the VREFP - VREFN read by the same conversions, so that the
 reference's own error is kept apart, and the capacitors alone give its
-spread (clockpipe design notes, section 7.4). In place, with the
-comparators on stage 1's input and on its outputs, the stage-1 offset
-sigma read 4.4 to 4.8 mV, against 3.07 mV for the MDAC alone; a control
-run without the comparators read 3.11 mV on other draws, and with 20 draws
-neither run separates the comparators' share from chance (design notes
-10.6).
+spread (clockpipe design notes, section 7.4). The stage-1 offset sigma
+read 4.4 to 4.8 mV, against 3.07 mV for 30 other draws of the MDAC alone.
+Runs of the same 20 draws with one group's mismatch scaled down put about
+3.4 mV on the OTA's input pair, as much on its other devices, under 1 mV
+on the switches and nothing on the comparators (design notes 10.6).
 
 The worst in-place trip-point run under mismatch drives each comparator
 from a 50 Ohm source, as the first trip-point bench did, so it gives the
@@ -790,9 +791,10 @@ The rows and parts below stand in signoff/pending with their best figures.
    * - stage-1 MDAC offset (x)
      - within 10 mV
      - +13.81 to +15.10 mV at mean +-3 sigma (section 5)
-     - no design attempt yet; 4.4 to 4.8 mV sigma at the input in place,
-       against 3.07 mV for the MDAC alone (design notes 10.6). Next: a
-       larger stage-1 OTA input pair in the drawn core.
+     - no design attempt yet; 4.4 to 4.8 mV sigma at the input, about
+       3.4 mV from the OTA's input pair and as much from its other devices
+       (design notes 10.6). Next: the pair and the OTA's other devices
+       enlarged together in the drawn core.
    * - half-stage MDAC offset (s)
      - within 10 mV
      - -11.66 to -12.63 mV at mean +-3 sigma (section 5)
@@ -812,9 +814,8 @@ CI also takes longer than the 30 minutes it aims at (README, section 2).
 =========
 
 The curves below are drawn by scripts/plots.py (`make plots`) from the
-typical-corner run folders of the `.ci/run` on a clean clone of 2026-12-23
-(commit b4a7ccb), except the linearity and spectrum curves, which come from
-the model bench's run at tt of 2026-12-24 (signoff sim).
+typical-corner run folders of the `.ci/run` on a clean clone of 2026-12-24
+(commit 181acc3).
 
 .. figure:: residue_transfer.png
 

@@ -1228,14 +1228,35 @@ The model bench's tt run read, over the 20 draws:
 
 The ratio sigmas agree with the 30 samples of the schematic run outside CI
 (0.0556 and 0.0785 %). The stage-1 offset sigma does not: 4.60 mV against
-3.07 mV there. A control run of the same deck without the four
-comparators, 20 seeds (scratch copy, signoff sim at tt, 2026-12-24), read
-3.11 mV for stage 1 and 4.65 mV for the half stage; its draws are not the
-same as the bench's, since the comparators' devices take their share of
-the random sequence. With 20 draws one standard error of a sigma is about
-16 %, so neither run separates the comparators' share from chance. The
-row mdac_offset_mismatch reads the 14.43 mV of the bench as its figure and
-is listed in signoff/pending.
+3.07 mV there. Four runs of the same 20 seeds at tt (signoff sim of scratch
+copies, 2026-12-24) scaled the kit's mismatch of one group of devices down
+through its mult factor, which the kit's models use only in the mismatch
+term, so that every other device kept its draw:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch scaled down
+     - stage-1 offset sigma (mV)
+   * - none (the model bench's draws)
+     - 4.604
+   * - the 31 devices of every comparator, by 100
+     - 4.604
+   * - the stage-1 OTA input pair, by 2
+     - 3.566
+   * - the other 48 devices of the stage-1 OTA, by 10
+     - 2.931
+   * - the 60 devices outside the OTA (switches, decode), by 10
+     - 4.536
+
+The comparators add nothing, the input pair about 3.4 mV and the rest of
+the OTA about as much, and the switches under 1 mV. A control run without
+the comparators on other draws read 3.11 mV, so the gap to the 30-sample
+run is between sets of draws, which 20 draws resolve to about 16 %. Even a
+matched pair would leave about 3 mV from the rest of the OTA, and 3 sigma
+of that is 9 to 10 mV: the row needs the pair and the OTA's other devices
+enlarged together, in the drawn core. The row mdac_offset_mismatch reads
+the bench's figure and is listed in signoff/pending.
 
 DNL, INL, SNDR and SFDR are judged at the 32 corners of five factors at
 +-3 sigma: the stage-1 ratio, the stage-2 ratio, the ratios of stages 3 to

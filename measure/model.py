@@ -54,7 +54,11 @@ SAMPLE_RATE = 10e6
 MDAC_DRAWS = 20
 COMPARATOR_DRAWS = 24
 MONTE_CARLO = 1000
-WORKERS = 3
+# The 28 block decks of a corner run eight at a time. With every bench of
+# the sign-off run going the machine is full either way; the model fault
+# reruns this bench alone at tt after the rows, and there the decks take the
+# free cores (the aperture deck, about 4.5 minutes, is the longest).
+WORKERS = 8
 MODEL_WORKERS = 4
 WIDTH_SPAN = 1.1 * VREF
 

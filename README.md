@@ -75,9 +75,11 @@ signoff/clockpipe.toml ended in SIGNOFF OPEN with only the aperture skew
 row of signoff/pending open, and its three planted circuit and logic
 faults were caught. The rows of the model bench (the m rows, the mismatch
 rows, the trip-point and aperture rows) and the model match come instead
-from that bench at each corner with its spreads drawn in its own run
-(signoff sim of 2026-12-24); with them the sndr row and the two MDAC
-offset rows miss and stand in signoff/pending. Residue figures are read 0.5 ns before the next stage
+from the `.ci/run` on a clean clone of 2026-12-24 (commit 181acc3), in
+which the model bench draws its spreads in its own run; its
+signoff/clockpipe.toml ended in SIGNOFF OPEN with the sndr row and the two
+MDAC offset rows open beside the aperture skew, all in signoff/pending, and
+its three planted faults were caught. Residue figures are read 0.5 ns before the next stage
 samples (design notes 8.2), and so is convert's input. convert's 16
 inputs sit at code centres, so a right code reads an error of 0.000 and a
 wrong one at least 1 LSB (design notes 5.5).
@@ -210,8 +212,9 @@ place behind an OTA.
 
 ### Run time
 
-Each bench runs on one core a corner, except the model and model_match
-benches, which run their block decks three at a time. The `.ci/run` of
+Each bench runs on one core a corner, except the model bench, which runs
+its 28 block decks eight at a time, and model_match, which runs its four
+two at a time. The `.ci/run` of
 commit ca8afea took 50.8 minutes and 310 CPU-minutes on 8 cores: 42.0
 minutes for the rows of signoff/clockpipe.toml and 6.7 minutes for its
 three planted faults, which signoff runs after the rows. For its first 25
