@@ -1344,9 +1344,16 @@ time or three side by side) read:
      - 0.108
      - 0.126
 
-Each corner's run took 13 to 16 minutes of wall time, with other runs on
-the machine, and 39 to 46 CPU-minutes; the 21 forced-decision runs take
-about 15 of them (43 s each at tt) and the comparator deck 3.
+Each corner's run took 13 to 16 minutes of wall time, three decks at a
+time with other runs on the machine, and 39 to 46 CPU-minutes; the 21
+forced-decision runs take about 15 of them (43 s each at tt) and the
+comparator deck 3. A try at eight decks at a time, so that the model fault,
+which reruns the bench alone at tt after the rows, would take the free
+cores, was stopped in its clean-clone run: with the four corners and the
+other benches beside them about 40 runs shared the 8 cores, 21 of the
+machine's 23 GB were in use, and after 32 minutes the aperture and
+trip-point decks, the bench's longest path at about 5 minutes alone, had
+not finished. The bench runs three at a time again.
 
 The first whole run stopped at the code widths: the width bench returns
 one row a set, and the model passed it one row at a time to a reader that

@@ -54,11 +54,12 @@ SAMPLE_RATE = 10e6
 MDAC_DRAWS = 20
 COMPARATOR_DRAWS = 24
 MONTE_CARLO = 1000
-# The 28 block decks of a corner run eight at a time. With every bench of
-# the sign-off run going the machine is full either way; the model fault
-# reruns this bench alone at tt after the rows, and there the decks take the
-# free cores (the aperture deck, about 4.5 minutes, is the longest).
-WORKERS = 8
+# The 28 block decks of a corner run three at a time, longest first. Eight
+# at a time, with four corners and the other benches beside them, put about
+# 40 runs on 8 cores and 21 of 23 GB in use, and the aperture and trip-point
+# decks, which are the bench's longest path, ran 32 minutes instead of about
+# 5 (design notes 10.6).
+WORKERS = 3
 MODEL_WORKERS = 4
 WIDTH_SPAN = 1.1 * VREF
 

@@ -213,7 +213,7 @@ place behind an OTA.
 ### Run time
 
 Each bench runs on one core a corner, except the model bench, which runs
-its 28 block decks eight at a time, and model_match, which runs its four
+its 28 block decks three at a time, and model_match, which runs its four
 two at a time. The `.ci/run` of
 commit ca8afea took 50.8 minutes and 310 CPU-minutes on 8 cores: 42.0
 minutes for the rows of signoff/clockpipe.toml and 6.7 minutes for its
