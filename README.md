@@ -223,7 +223,14 @@ minutes the machine also ran the eight aperture runs of the attempt reruns
 which changes only documents and pending reasons, gave the same figures on
 an idle machine in 44.2 minutes and 287 CPU-minutes (34.6 minutes for the
 rows, 8.8 for the faults). The `.ci/run` of commit ac546e4 took 195
-CPU-minutes. The two trip-point decks and the
+CPU-minutes. With the model bench drawing its own spreads (21
+forced-decision runs and a 24-comparator deck a corner, about 40
+CPU-minutes a corner, three decks at a time), the `.ci/run` on a clean
+clone of commit 62fada8 on an idle machine took 75.2 minutes and 506
+CPU-minutes: 60.5 minutes for the rows and 13.3 for the faults, of which
+the model fault's rerun of the bench at tt is the tail. That is 31 minutes
+more than the 44.2 minutes above, against the 5 minutes that were allowed,
+and stands in signoff/pending as ci_time. The two trip-point decks and the
 tracking bench are the new work since the last runs, and their shares were
 not run apart. CI takes longer than the 30 minutes it aims at (design
 notes 12).
