@@ -187,7 +187,9 @@ def held_inputs(table, instants, level):
     return sample(time, table["v(inp)"] - table["v(inn)"], reads)
 
 
-def measure(table, skip, inputs, vcm):
+def sampled_words(table, skip, inputs):
+    """The CLKD edges, all sampling edges, the judged instants after skip
+    lead-in edges, their held inputs and the words read for them."""
     level = logic_level(table)
     time = table["time"]
     rises = crossings(time, table["v(clkd)"], level, "rise")
@@ -196,9 +198,14 @@ def measure(table, skip, inputs, vcm):
     if len(samples) < skip + inputs:
         raise MeasureError(f"{len(samples)} sampling edges, {skip + inputs} needed")
     instants = samples[skip:skip + inputs]
-
     vin = held_inputs(table, instants, level)
     codes = words(time, [table[f"v(d{bit})"] for bit in range(8)], rises, falls, instants, level)
+    return level, rises, falls, samples, instants, vin, codes
+
+
+def measure(table, skip, inputs, vcm):
+    time = table["time"]
+    level, rises, falls, samples, instants, vin, codes = sampled_words(table, skip, inputs)
     errors = [abs(code - ideal_code(value)) for code, value in zip(codes, vin)]
     for index, (value, code, error) in enumerate(zip(vin, codes, errors), start=1):
         print(f"input {index:2d} at {instants[index - 1] * 1e9:8.1f} ns: Vin {value:+.5f} V, code {code:3d}, "

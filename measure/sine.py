@@ -37,9 +37,9 @@ from typing import NamedTuple
 import numpy as np
 
 from . import codes
-from .convert import average_power, held_inputs, ideal_code, words
+from .convert import average_power, ideal_code, sampled_words
 from .simulate import ROOT, check_supply, run_all
-from .waveform import MeasureError, crossings, logic_level, read_table, run_folder
+from .waveform import MeasureError, read_table, run_folder
 
 RECORD = 64
 CYCLES = 31
@@ -93,17 +93,8 @@ def run_blocks(deck):
 # ------------------------------------------------------------------ reading
 def measure_block(table, skip=SKIP, length=LENGTH):
     """Sampling instants, held inputs, codes and mean power of one block."""
-    level = logic_level(table)
     time = table["time"]
-    rises = crossings(time, table["v(clkd)"], level, "rise")
-    falls = crossings(time, table["v(clkd)"], level, "fall")
-    samples = crossings(time, table["v(xadc.p1e)"], level, "fall")
-    if len(samples) < skip + length:
-        raise MeasureError(f"{len(samples)} sampling edges, {skip + length} needed")
-    instants = samples[skip:skip + length]
-
-    vin = held_inputs(table, instants, level)
-    found = words(time, [table[f"v(d{bit})"] for bit in range(8)], rises, falls, instants, level)
+    _, rises, _, _, instants, vin, found = sampled_words(table, skip, length)
 
     start = rises[rises < instants[0]][-1]
     later = rises[rises > instants[-1]]
